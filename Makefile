@@ -1,0 +1,40 @@
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.8
+PYTHON ?= python3
+
+RTL = rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
+VVP = build/rtl/cal_fsm.vvp
+CONFIGS = $(wildcard signoff/*.toml)
+CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl sim cal table test pytest signoff clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -s cal_fsm_cosim -o $@ $(RTL)
+
+sim: $(VVP)
+	$(PYTHON) -m lysentrip.trip --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+
+cal: $(VVP)
+	$(PYTHON) -m lysentrip.cal --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+
+table: $(VVP)
+	$(PYTHON) -m lysentrip.codetable
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VVP)
+	signoff lock
+	set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,108 @@
+lysen-trip core loop gain, broken at the biasing op-amp output
+
+vsupply vdd_s 0 {vdd}
+rsupply vdd_s vdd 10
+
+xcore vbe vr vg vc porn vdd 0 ptat_core
+xbias binp vbe out 0 0 0 0 0 0 0 0 0 vg vc vdd 0 opamp
+
+* Middlebrook double injection at the op-amp output
+vinj gate out dc 0 ac 0
+iinj 0 gate dc 0 ac 0
+
+* the switch after RDY: B biases through the swap, A compares
+xswap vbe vr vg vptat ainp aout binp gate cmpo 0 vdd 0 vdd vdd 0 swap
+xcompare ainp vbe aout 0 0 0 0 0 0 0 0 0 vg vc vdd 0 opamp
+xdac vg vc 0 vdd 0 0 0 vdd 0 0 0 0 0 0 ith ifoot vdd 0 thdac
+xladder ith ifoot 0 0 0 0 vptat vdd 0 ladder
+ccmpo cmpo 0 5f
+
+* estimated wire loads
+cw_vg vg 0 120f
+cw_vc vc 0 120f
+cw_vbe vbe 0 60f
+cw_vr vr 0 30f
+cw_porn porn 0 20f
+cw_binp binp 0 20f
+cw_ainp ainp 0 20f
+cw_out out 0 20f
+cw_aout aout 0 20f
+cw_vptat vptat 0 40f
+cw_ith ith 0 30f
+cw_ifoot ifoot 0 30f
+
+* source stepping finds the operating point much faster than gmin stepping
+.option gminsteps=0
+
+.control
+set num_threads=1
+op
+let core_mv = 1000*(v(vr)-v(xcore.e8))
+let sense = v(xcore.sense)
+echo "core drop across r_bias (mV): $&core_mv, start-up sense (V): $&sense"
+if (core_mv < 30) | (sense > 0.3)
+  echo "error: the core did not start in the operating point"
+  quit 1
+end
+
+alter @vinj[acmag] = 1
+ac dec 20 1 1g
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1 1g
+
+* voltage and current ratios, then T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv = -ac1.v(out)/ac1.v(gate)
+let ti = ac2.vinj#branch/(1 - ac2.vinj#branch)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let mag = db(loop)
+let phase = 180/pi*cph(loop)
+let f = real(ac2.frequency)
+let n = length(mag)
+
+let dc_gain = mag[0]
+echo "loop dc gain (dB): $&dc_gain"
+
+* unity crossing
+let k = 0
+let kc = -1
+while k < n - 1
+  if (kc < 0) & (mag[k] >= 0) & (mag[k+1] < 0)
+    let kc = k
+  end
+  let k = k + 1
+end
+if kc < 0
+  echo "error: no unity-gain crossing"
+  quit 1
+end
+let share = mag[kc]/(mag[kc] - mag[kc+1])
+let phase_c = phase[kc] + share*(phase[kc+1] - phase[kc])
+let fc = f[kc]*exp(share*ln(f[kc+1]/f[kc]))
+let pm = 180 + phase_c
+echo "unity crossing (Hz): $&fc"
+echo "phase_margin_deg = $&pm"
+
+* phase crossing of -180 degrees
+let k = 0
+let kp = -1
+while k < n - 1
+  if (kp < 0) & (phase[k] > -180) & (phase[k+1] <= -180)
+    let kp = k
+  end
+  let k = k + 1
+end
+if kp < 0
+  let gmargin = -mag[n-1]
+  let ftop = f[n-1]
+  echo "phase never reaches -180 degrees, gain margin taken at $&ftop Hz"
+  echo "gain_margin_db = $&gmargin"
+else
+  let share = (phase[kp] + 180)/(phase[kp] - phase[kp+1])
+  let gmargin = -(mag[kp] + share*(mag[kp+1] - mag[kp]))
+  let fp = f[kp]*exp(share*ln(f[kp+1]/f[kp]))
+  echo "phase crossing (Hz): $&fp"
+  echo "gain_margin_db = $&gmargin"
+end
+.endc
+.end

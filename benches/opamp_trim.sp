@@ -1,0 +1,156 @@
+opamp trim and decision testbench
+
+* bench ptat bias into a diode-connected unit and its own cascode diode
+bptat biasgate 0 i=1u*(temper+273.15)/300.15
+xbias1 biassource VG supply supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias2 biasgate VC biassource supply sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rbias biasgate VG 1
+bcascode VC 0 i=1u*(temper+273.15)/300.15
+xcascode VC VC supply supply sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=6 leaves the unit source 0.2 V
+
+vsupply supply 0 {vdd}
+vopamp opampsupply 0 {vdd}
+
+* v_be-like level on INN, the kit pnp at 1 uA fitted at -40, 27 and 125 C
+* A stiff source is used because a current-fed pnp let the servo settle on a false negative-input solution.
+bemitter emitter 0 v=0.680 - 1.9072m*(temper - 27) - 0.843u*(temper - 27)*(temper - 27)
+rinn emitter INN 10k
+
+* INP follows INN with the servo, the trip level and the step in series
+ebuffer follow 0 emitter 0 1
+vhalf half 0 {vdd/2}
+eservo servo follow half OUT 0.1
+vtrip level servo dc 0
+vstep drive level dc 0 pwl(0 12.8m 20u 12.8m 20.001u -0.03m 40u -0.03m 40.001u -12.8m 60u -12.8m 60.001u 0.03m 80u 0.03m)
+rinp drive INP 1k
+
+* trim code from one swept level, signed code = (1 - 2 TRIM7) magnitude
+vcode code 0 dc 0
+btrim7 code7 0 v={vdd}*(v(code) < -0.5 ? 1 : 0)
+btrim6 code6 0 v={vdd}*(floor((abs(v(code))+0.1)/64) - 2*floor((abs(v(code))+0.1)/128))
+btrim5 code5 0 v={vdd}*(floor((abs(v(code))+0.1)/32) - 2*floor((abs(v(code))+0.1)/64))
+btrim4 code4 0 v={vdd}*(floor((abs(v(code))+0.1)/16) - 2*floor((abs(v(code))+0.1)/32))
+btrim3 code3 0 v={vdd}*(floor((abs(v(code))+0.1)/8) - 2*floor((abs(v(code))+0.1)/16))
+btrim2 code2 0 v={vdd}*(floor((abs(v(code))+0.1)/4) - 2*floor((abs(v(code))+0.1)/8))
+btrim1 code1 0 v={vdd}*(floor((abs(v(code))+0.1)/2) - 2*floor((abs(v(code))+0.1)/4))
+btrim0 code0 0 v={vdd}*(floor(abs(v(code))+0.1) - 2*floor((abs(v(code))+0.1)/2))
+vcmpm search 0 {vdd}
+rtrim7 code7 TRIM7 1k
+rtrim6 code6 TRIM6 1k
+rtrim5 code5 TRIM5 1k
+rtrim4 code4 TRIM4 1k
+rtrim3 code3 TRIM3 1k
+rtrim2 code2 TRIM2 1k
+rtrim1 code1 TRIM1 1k
+rtrim0 code0 TRIM0 1k
+rcmpm search CMPM 1k
+
+xopamp INP INN OUT TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPM VG VC opampsupply 0 opamp
+
+* next stage and wiring
+xnext OUT 0 0 supply supply next sky130_fd_sc_hd__inv_1
+cout OUT 0 20f
+cinp INP 0 20f
+
+* the servo loop has a second, railed solution
+.nodeset v(INN)=0.65 v(INP)=0.65 v(OUT)=0.9
+
+.control
+set num_threads=1
+let supply = @vsupply[dc]
+let half_level = supply/2
+
+* offset against every signed code, servo closed
+op
+let current = -i(vopamp)*1e6
+set opamp_current = "$&current"
+* sweep outward from code zero, so that each sweep starts on the servo's own solution
+dc vcode 0 127 1
+let upper = -(v(INP) - v(INN))*1000
+dc vcode 0 -127 -1
+let lower = -(v(INP) - v(INN))*1000
+if length(dc1.upper) < 128 or length(lower) < 128
+  echo "error: code sweep incomplete"
+  quit 1
+end
+let offset = vector(255)
+let index = 0
+while index < 128
+  let offset[127 + index] = dc1.upper[index]
+  let offset[127 - index] = lower[index]
+  let index = index + 1
+end
+if maximum(abs(offset)) > 50
+  echo "error: servo left its operating point"
+  quit 1
+end
+let untrimmed = offset[127]
+let mean_step = (offset[254] - offset[0])/254
+
+* worst step error, near zero and over all codes
+let worst_near = 0
+let worst_all = 0
+let index = 0
+while index < 254
+  let error = (offset[index + 1] - offset[index])/mean_step - 1
+  if abs(error) > abs(worst_all)
+    let worst_all = error
+  end
+  if abs(index - 127)*abs(mean_step) < 3.2
+    if abs(index - 126)*abs(mean_step) < 3.2
+      if abs(error) > abs(worst_near)
+        let worst_near = error
+      end
+    end
+  end
+  let index = index + 1
+end
+set untrimmed = "$&untrimmed"
+set mean_step = "$&mean_step"
+set worst_near = "$&worst_near"
+set worst_all = "$&worst_all"
+let trip = -untrimmed/1000
+
+* decision after the opposite full-scale state, code zero, servo open
+alter vcode dc = 0
+alter eservo gain = 0
+alter vtrip dc = $&trip
+save OUT
+tran 20n 80u 0 50n
+let falling = -1
+let rising = -1
+meas tran before_fall find v(OUT) at=19.9u
+meas tran after_fall find v(OUT) at=39.9u
+meas tran before_rise find v(OUT) at=59.9u
+meas tran after_rise find v(OUT) at=79.9u
+meas tran falling when v(OUT)=$&half_level fall=last from=20u to=40u
+meas tran rising when v(OUT)=$&half_level rise=last from=60u to=80u
+
+echo "untrimmed_offset_mv = $untrimmed"
+echo "step_lsb_mv = $mean_step"
+echo "step_error_lsb = $worst_near"
+echo "step_error_all_lsb = $worst_all"
+echo "opamp_current_ua = $opamp_current"
+
+if falling < 0 or rising < 0
+  echo "error: no output crossing after a small input"
+  quit 1
+end
+let fall_delay = (falling - 20u)*1e6
+let rise_delay = (rising - 60u)*1e6
+let decision = fall_delay
+if rise_delay > decision
+  let decision = rise_delay
+end
+let decision_ok = 1
+if before_fall < 0.9*supply or before_rise > 0.1*supply or after_fall > half_level or after_rise < half_level
+  let decision_ok = 0
+end
+if decision > 8
+  let decision_ok = 0
+end
+echo "decision_us = $&decision"
+echo "decision_ok = $&decision_ok"
+quit 0
+.endc
+.end

@@ -1,0 +1,63 @@
+.subckt ptat_core VBE VR VG VC POR_N VDD VSS
+
+* bipolar array, Q1 centre and Q8 around it
+xq1 VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8a VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8b VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8c VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8d VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8e VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8f VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8g VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8h VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* r_bias
+xrb1 VR rb1 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
+xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
+xrb3 rb2 rb3 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
+xrb4 rb3 e8 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
+
+* core sources
+xm1 s1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, L=4 for mirror match
+xm1c VBE VC s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode
+xm2 s2 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, L=4 for mirror match
+xm2c VR VC s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode
+
+* copy of the core current
+xmc sc VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=16 for a quarter of the unit current
+xmcc copy VC sc VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode
+xmna copy copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=8 for mirror match at 0.25 uA
+
+* cascode bias
+xmnv VC copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
+xmx1 x1 VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=32 in two halves leaves the unit about 0.25 V of drain swing
+xmx2 VC VC x1 VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second half of the long diode
+
+* start-up
+xms1 sense copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
+xms2 sense copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
+xmr1 r1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference stack, about 0.1 uA
+xmr2 r2 VSS r1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference stack
+xmr3 r3 VSS r2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference stack
+xmr4 r4 VSS r3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference stack
+xmr5 r5 VSS r4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference stack
+xmr6 sense VSS r5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference stack
+xmsg VG sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=4 limits the kick on VG
+xmsc VC sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=4 limits the kick on VC
+
+* started detector and latch
+xmd1 porb copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
+xmd2 porb copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
+xmd3 porb copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
+xmd4 porb copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
+xmp1 p1 POR_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference, off once latched
+xmp2 porb POR_N p1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak reference, off once latched
+xmh porb POR_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the latch
+xip POR_N porb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin POR_N porb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcb VDD porb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ porb follows VDD on power-up
+xcp POR_N VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ POR_N held low on power-up
+
+* Drain POR_N when VDD collapses, because the high-threshold pfet leaves it stuck near 0.6 V.
+xmclr VSS VDD POR_N POR_N sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ptat_core

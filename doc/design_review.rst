@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, and each finding was
+fixed in the plan. The table keeps each finding with its failing case, its severity, the fix, what covers
+it in this project, and its state in the last sign-off run (see *Results* in the README for the run).
+Findings DR13 to DR16 come from a second reading of the plan and were worked through the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - DR1
+     - Miller capacitor on the first-stage node during a search at ss_cold, so a 0.1 mV reversal takes
+       about 38 us against a 10 us cycle
+     - high
+     - CMPM opens the Miller capacitor at both plates, which are parked on local replicas
+     - opamp_trim ``decision_ok`` (row decision) at every corner, row residual_offset_mismatch
+     - @DR1@
+   * - DR2
+     - a plate parked on VG kicks the core, POR_N falls and the search restarts
+     - high
+     - plates parked on local replicas, POR_N latched and cleared only by a supply collapse, Schmitt input,
+       two-flop release, four settle cycles
+     - switch ``por_edges`` (row por_edges) at every corner and both ramps; the logic reset test is not built yet
+     - @DR2@
+   * - DR3
+     - the residual reaches about 0.25 mV at ff_hot with 80 dB of gain and late decisions
+     - high
+     - gain of at least 90 dB, decisions right to 0.03 mV within 8 us, residual budget 0.12 mV at 125 C
+     - switch ``residual_offset_mv`` (row residual_offset) at ff_hot and both ramps, opamp_trim ``decision_ok``
+     - @DR3@
+   * - DR4
+     - a plain binary pair has its largest carry and step error at mid-scale, where offsets cluster
+     - high
+     - sign-magnitude code with split units, so the large carries fall at 3.2 and 6.4 mV
+     - opamp_trim ``step_error_lsb`` over 16 mismatch samples (row trim_step_error)
+     - @DR4@
+   * - DR5
+     - a PT trial after a high result is read through the hysteresis, two PT steps low
+     - high
+     - every trial starts from HOT low and is a rising edge, and the first rising code is kept
+     - the trip bench sweeps each trial up from 0 C, and prints the rising and falling trips of the 27 C code;
+       test ``test_pt_search_against_two_step_hysteresis`` from both sides
+     - @DR5@
+   * - DR6
+     - trimming the 27 C code to 27.0 C and not to its table temperature shifts every code by up to 0.85 C
+     - high
+     - the committed correction is applied after the search (with the sign of DR14)
+     - trip ``error_125_c`` (row trip_125) at every corner; the model is not built yet
+     - @DR6@
+   * - DR7
+     - a part calibrated at -40 C and heated to the 125 C code keeps 0.71 of its threshold offset
+     - medium
+     - threshold part of the untrimmed offset at most 0.6 mV, power-up temperature drawn in the model
+     - opamp_trim ``untrimmed_offset_mv`` (total only, row untrimmed_offset); ``make sim TEMP=-40`` powers up
+       again at -40 C with PT held; the threshold part and the model are not built yet
+     - @DR7@
+   * - DR8
+     - leakage of about 31 dumped units at ff_hot moves V_PTAT by 0.2%, which the 27 C trim can't take out
+     - medium
+     - all dumped units together at most 0.02% of I_TH at ff_hot
+     - trip ``leakage_pct`` (row dac_leakage)
+     - @DR8@
+   * - DR9
+     - one supply per trip run, so the supply shift could not be measured
+     - high
+     - the trip bench trims at 1.8 V and finds the 125 C code's trip at 1.7 and 1.9 V in one run through
+       alterparam, to 0.01 C
+     - trip ``supply_shift_125_c`` (row supply_shift); tests ``test_supply_shift_in_both_orders`` and
+       ``test_missing_supply_run_fails``
+     - @DR9@
+   * - DR10
+     - at ss_cold VDD ends at exactly 1.7 V, so a crossing finds nothing
+     - high
+     - t0 is ramp_us x 1.7 / vdd on the ideal source, and a missing RDY edge fails the run
+     - switch ``rdy_us`` at ss_cold; tests ``test_vdd_trace_ending_at_exactly_1p7`` and ``test_missing_edge_fails``
+     - @DR10@
+   * - DR11
+     - a stuck HOT is invisible at the range ends, and a registered HOT freezes with CLK stopped
+     - medium
+     - codes from -50 to 135 C, HOT a static gate of RDY and CMP, CLK stopped after RDY and both levels checked
+     - switch ``function_errors`` (rows function_tt and function)
+     - @DR11@
+   * - DR12
+     - a core-start row at 2% of final fails while the untrimmed op-amp biases the core
+     - medium
+     - the core start is judged at 10% of final, the 2% condition stays with RDY
+     - switch ``core_start_us`` and ``rdy_us`` at ss_cold, both ramps
+     - @DR12@
+   * - DR13
+     - a half-LSB unit present in the search and in use only adds to the searched offset, so the residual
+       reaches a whole step (0.13 mV at 125 C, 0.18 mV with the decision and gain terms)
+     - high
+     - the half-LSB unit is balanced while CMPM is high and moves to the side that TRIM[7] selects when the
+       search ends, so the residual lies within half a step
+     - opamp_trim ``centred_residual_lsb`` for input offsets just under one step of either sign
+       (row centred_residual)
+     - @DR13@
+   * - DR14
+     - the committed correction was added, so the 27 C code trips two steps wrong (about 0.7 C at the 125 C code)
+     - high
+     - the correction is subtracted, which with a negative trim step in C per PT step is
+       round((T(n27) - 27 C) / step)
+     - test ``test_committed_correction_on_each_side_of_27`` with T(n27) on both sides of 27 C, checking the trip
+       of n27 itself
+     - @DR14@
+   * - DR15
+     - no bench measures the offset drift with codes held, the largest term of the trip error
+     - high
+     - opamp_trim calibrates mismatch samples at -40, 27 and 125 C and measures each held code at the other
+       temperatures, as a project row that feeds the model
+     - not built yet (pending)
+     - @DR15@
+   * - DR16
+     - the cold alarm is HOT falling, which comes below the rising trip, so a rising-edge row misses it
+     - medium
+     - the -40 C code is judged on both edges against its table temperature
+     - trip prints ``error_m40_c`` for the rising and the falling edge, and row trip_m40 judges both
+     - @DR16@
