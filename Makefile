@@ -31,7 +31,6 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(VVP)
-	signoff lock
 	set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
 
 test: pytest signoff

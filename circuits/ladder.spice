@@ -1,60 +1,61 @@
-.subckt ladder_foot TOP BOTTOM VSS
-xr1 TOP n1 VSS sky130_fd_pr__res_high_po_1p41 l=4.74 $ segment of R_s, 1.37 kOhm
-xr2 n1 n2 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr3 n2 n3 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr4 n3 n4 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr5 n4 n5 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr6 n5 n6 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr7 n6 n7 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr8 n7 n8 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr9 n8 n9 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr10 n9 BOTTOM VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-.ends ladder_foot
+.subckt ladder_step TOP BOTTOM VSS
+xr1 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ core R_bias segment, ten in parallel, so R_g is exactly 190 steps
+xr2 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr3 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr4 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr5 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr6 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr7 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr8 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr9 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xr10 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+.ends ladder_step
 
 .subckt ladder_gate A B EN EN_B VDD VSS
-xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, the tree carries no DC current
-xp A EN_B B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt pair, because standard devices leave a dead zone near 0.9 V at ss_cold
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 20 kOhm on from 0.2 to 1.2 V at ss_cold
+xp A EN_B B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shortest lvt pfet
 .ends ladder_gate
 
 .subckt ladder ITH IFOOT TH3 TH2 TH1 TH0 VPTAT VDD VSS
 
-* R_g, 190 segments
-xfoot1 IFOOT foot1 VSS ladder_foot
-xfoot2 foot1 foot2 VSS ladder_foot
-xfoot3 foot2 foot3 VSS ladder_foot
-xfoot4 foot3 foot4 VSS ladder_foot
-xfoot5 foot4 foot5 VSS ladder_foot
-xfoot6 foot5 foot6 VSS ladder_foot
-xfoot7 foot6 foot7 VSS ladder_foot
-xfoot8 foot7 foot8 VSS ladder_foot
-xfoot9 foot8 foot9 VSS ladder_foot
-xfoot10 foot9 foot10 VSS ladder_foot
-xfoot11 foot10 foot11 VSS ladder_foot
-xfoot12 foot11 foot12 VSS ladder_foot
-xfoot13 foot12 foot13 VSS ladder_foot
-xfoot14 foot13 foot14 VSS ladder_foot
-xfoot15 foot14 foot15 VSS ladder_foot
-xfoot16 foot15 foot16 VSS ladder_foot
-xfoot17 foot16 foot17 VSS ladder_foot
-xfoot18 foot17 foot18 VSS ladder_foot
-xfoot19 foot18 VSS VSS ladder_foot
+* R_g, 19 core segments
+xfoot1 IFOOT foot1 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ core R_bias segment, so R_th tracks R_bias
+xfoot2 foot1 foot2 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot3 foot2 foot3 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot4 foot3 foot4 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot5 foot4 foot5 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot6 foot5 foot6 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot7 foot6 foot7 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot8 foot7 foot8 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot9 foot8 foot9 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot10 foot9 foot10 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot11 foot10 foot11 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot12 foot11 foot12 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot13 foot12 foot13 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot14 foot13 foot14 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot15 foot14 foot15 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot16 foot15 foot16 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot17 foot16 foot17 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot18 foot17 foot18 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot19 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 
 * taps, tap0 is IFOOT and tap15 is ITH
-xr1 tap1 IFOOT VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr2 tap2 tap1 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr3 tap3 tap2 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr4 tap4 tap3 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr5 tap5 tap4 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr6 tap6 tap5 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr7 tap7 tap6 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr8 tap8 tap7 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr9 tap9 tap8 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr10 tap10 tap9 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr11 tap11 tap10 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr12 tap12 tap11 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr13 tap13 tap12 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr14 tap14 tap13 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
-xr15 ITH tap14 VSS sky130_fd_pr__res_high_po_1p41 l=4.74
+xstep1 tap1 IFOOT VSS ladder_step
+xstep2 tap2 tap1 VSS ladder_step
+xstep3 tap3 tap2 VSS ladder_step
+xstep4 tap4 tap3 VSS ladder_step
+xstep5 tap5 tap4 VSS ladder_step
+xstep6 tap6 tap5 VSS ladder_step
+xstep7 tap7 tap6 VSS ladder_step
+xstep8 tap8 tap7 VSS ladder_step
+xstep9 tap9 tap8 VSS ladder_step
+xstep10 tap10 tap9 VSS ladder_step
+xstep11 tap11 tap10 VSS ladder_step
+xstep12 tap12 tap11 VSS ladder_step
+xstep13 tap13 tap12 VSS ladder_step
+xstep14 tap14 tap13 VSS ladder_step
+xstep15 ITH tap14 VSS ladder_step
 
 * bit complements
 xinv_th0 TH0 VSS VSS VDD VDD th0_b sky130_fd_sc_hd__inv_1

@@ -71,7 +71,7 @@ xtail1 tail VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 xtail2 tail VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed pair
-xbasea1 FIRST INP tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=425 mult=425 $ fixed part of the side, same finger as the trim units; the units share one mismatch draw, which is the draw of the whole area
+xbasea1 FIRST INP tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=425 mult=425 $ trim finger repeated, one mismatch draw for the whole base area
 xbasea2 FIRST INP tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=425 mult=425
 xbaseb1 MIRROR INN tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=425 mult=425
 xbaseb2 MIRROR INN tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=425 mult=425

@@ -1,6 +1,7 @@
 .subckt swap_gate A B EN EN_B VDD VSS
-xn A EN B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm on, small against the core nodes
-xp A EN_B B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt pair, because standard devices leave a dead zone near 0.9 V at ss_cold
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 20 kOhm on from 0.2 to 1.2 V at ss_cold
+xp A EN_B B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shortest lvt pfet
 .ends swap_gate
 
 .subckt swap VBE VR VG VPTAT AINP AOUT BINP BOUT CMPO SEAT SEATB CAL CALB VDD VSS

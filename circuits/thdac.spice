@@ -94,27 +94,28 @@ xth4_1 group4 VG VC VDD thdac_unit
 xith_th4 ITH th4_b group4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size keeps the junction leakage low
 xdump_th4 VSS TH4 group4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hysteresis, twenty stacks in series for a tenth of a unit
-xhys1 hys1 VG VDD VDD thdac_stack
-xhys2 hys2 VG hys1 VDD thdac_stack
-xhys3 hys3 VG hys2 VDD thdac_stack
-xhys4 hys4 VG hys3 VDD thdac_stack
-xhys5 hys5 VG hys4 VDD thdac_stack
-xhys6 hys6 VG hys5 VDD thdac_stack
-xhys7 hys7 VG hys6 VDD thdac_stack
-xhys8 hys8 VG hys7 VDD thdac_stack
-xhys9 hys9 VG hys8 VDD thdac_stack
-xhys10 hys10 VG hys9 VDD thdac_stack
-xhys11 hys11 VG hys10 VDD thdac_stack
-xhys12 hys12 VG hys11 VDD thdac_stack
-xhys13 hys13 VG hys12 VDD thdac_stack
-xhys14 hys14 VG hys13 VDD thdac_stack
-xhys15 hys15 VG hys14 VDD thdac_stack
-xhys16 hys16 VG hys15 VDD thdac_stack
-xhys17 hys17 VG hys16 VDD thdac_stack
-xhys18 hys18 VG hys17 VDD thdac_stack
-xhys19 hys19 VG hys18 VDD thdac_stack
-xhys20 hys_drain VG hys19 VDD thdac_stack
+* hysteresis, a tenth of a unit
+* Long devices keep this chain short, because the hysteresis needs no unit match.
+xhys1 hys1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=20, twenty in series match 20 stacks of the unit device
+xhys2 hys2 VG hys1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys3 hys3 VG hys2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys4 hys4 VG hys3 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys5 hys5 VG hys4 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys6 hys6 VG hys5 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys7 hys7 VG hys6 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys8 hys8 VG hys7 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys9 hys9 VG hys8 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys10 hys10 VG hys9 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys11 hys11 VG hys10 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys12 hys12 VG hys11 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys13 hys13 VG hys12 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys14 hys14 VG hys13 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys15 hys15 VG hys14 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys16 hys16 VG hys15 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys17 hys17 VG hys16 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys18 hys18 VG hys17 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys19 hys19 VG hys18 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys20 hys_drain VG hys19 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhys_cascode group_hys VC hys_drain VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core cascode size
 xith_hys ITH hys_b group_hys VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size keeps the junction leakage low
 xdump_hys VSS HYS group_hys VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

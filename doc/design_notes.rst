@@ -25,6 +25,38 @@ POR_N after a supply collapse
    The pfet threshold is high enough that a collapse could leave POR_N charged near 0.6 V, so that the
    latch would come back set. An lvt pfet with its gate on VDD drains POR_N while VDD is low.
 
+Op-amp
+------
+
+Operating points of the search bench
+   One operating point for each trim code needed gmin stepping and took about seven minutes in all, and
+   vectors formed with ``let`` stayed in the plot of the previous analysis. The offset against the code is
+   taken from DC sweeps of a code level decoded by bench B-sources, with the results kept in ``set``
+   variables.
+
+False servo solutions
+   The bench servo settled on railed solutions with INN at -0.5 V, because the PNP emitter was fed by a
+   current. INN now comes from a stiff V_BE source through 10 kOhm, the sweeps run outward from code 0, and
+   the bench rejects an offset above 50 mV.
+
+Trim step 2.7 times too large
+   Base fingers of 8.4 um fall in another model bin and carry 2.5 times less current per micron than the
+   0.42 um trim fingers, so the step came out at 0.27 mV. The base is built from the same 0.42 um finger.
+
+Decision time
+   A plain mirror load gave the first stage a settling time constant of about 10 us, with a 0.4 V swing
+   after the full-scale state. A low-gain load (a diode finger with follower clamps referred to a replica)
+   keeps the first-stage swing small, so a 0.03 mV decision is made in 6.5 to 7.2 us.
+
+Systematic offset
+   The pair ran at another current density than its load, and at ff_hot the pair entered triode because
+   the load level was too high, which gave 2 to 15 mV of systematic offset. Driver and load now use the
+   same fingers at the same density, with wide short loads, and the offset is 0.1 to 0.4 mV.
+
+Gain at ff_hot
+   The gain was 84 to 86 dB at ff_hot. A smaller diode fraction and longer cascodes raise it to 89.4 dB at
+   VDD/2 and 90.6 dB at VG, and longer loads, which would raise it further, slow the decision past 9 us.
+
 Threshold DAC and ladder
 ------------------------
 
@@ -50,6 +82,43 @@ DC sweeps across a code change
    A DC sweep that changes the current code between points accepted solutions up to 12 % off on the first
    point after a large change, and two codes at ss_cold came out 1.8 % off even at reltol=1e-6. The DAC
    bench solves each code separately.
+
+Resistor tracking
+   The ladder was first built from res_high_po_1p41 while R_bias uses res_high_po_0p35, so G drifted
+   across the resistor corners, and a G error at the 125 C code is not removed by the 27 C trim. The ladder
+   is now built from the core's own segment, with R_g as 19 segments in series and each tap step as 10 in
+   parallel, so that R_g is exactly 190 R_s and 19/4 of R_bias.
+
+Swap and tap tree at ss_cold
+   Standard-threshold transmission gates reached 470 kOhm at 0.80 V and 1.6 MOhm at 0.9 V at ss_cold,
+   where both devices are weak. Low-threshold devices bring the worst gate to 19.5 kOhm, with at most
+   74 pA of leakage at ff_hot.
+
+Hysteresis chain
+   A chain of 100 unit devices for I_u/10 was the largest single part of the DAC. Twenty W=1 L=20 devices
+   in series give 0.093 to 0.099 of the unit current with 80 fewer devices.
+
+Whole switch
+------------
+
+Core kick on a large code change
+   When TH steps from 511 to a small code, the core current dips by about 11 to 17 % for a few
+   microseconds. The comparator's large input pair carries the fall of VPTAT onto VBE, which feeds INN of
+   both op-amps. This is not fixed. It happens only when the code changes, and RDY is not affected.
+
+Swap glitch in the core current
+   At each swap the op-amp leaving the comparator position meets VG from a rail, so the core current
+   leaves its 10 % band for a short time after the first swap. The core start is judged up to the first
+   swap, and the 2 % settling of the RDY row up to the first code change after RDY.
+
+Cost of a temperature point
+   Every point of a DC temperature sweep of the whole front end costs a full operating point, 45 to 60 s,
+   because the sweep does not continue from the previous point. The trip bench therefore powers the
+   front end up at each trial temperature with the search's codes held, switches from a start code that
+   sets HOT to the code under test, and reads HOT and the comparator input at the end. Each edge is
+   estimated from two trials on its own branch, where the comparator input is smooth, and confirmed by a
+   trial 0.01 C either side, so an edge costs four trials instead of eleven. The code table is taken from
+   a coarse temperature grid of the core, DAC and ladder with splines through the voltages.
 
 Benches
 -------

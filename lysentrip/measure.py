@@ -102,3 +102,51 @@ def rising_edges(time, value, vdd):
         elif high and sample < 0.4 * vdd:
             high = False
     return edges
+
+
+def bisect_edge(trial, low, high, resolution=0.01, widen=4.0, tries=3):
+    """Temperature at which trial(t) turns true, to within resolution.
+
+    trial is false below the edge and true above it. The window is widened by widen on the side that
+    does not bracket the edge, a few times, before the search gives up.
+    """
+    for _ in range(tries):
+        low_state, high_state = trial(low), trial(high)
+        if not low_state and high_state:
+            break
+        if low_state:
+            low -= widen
+        if not high_state:
+            high += widen
+    else:
+        raise MeasurementError(f"no edge between {low:g} and {high:g}")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if trial(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def extrapolated_edge(probe, first, second, target, resolution=0.01, fallback=0.5):
+    """Edge of a comparator from its input on one branch, confirmed by a trial either side.
+
+    probe(t) returns (state, input) after a trial at t. first and second lie on the branch before the edge,
+    where the input is smooth, and the edge is where the input reaches target. When either confirmation
+    fails, a bisection over fallback either side of the estimate takes over.
+    """
+    state_first, input_first = probe(first)
+    state_second, input_second = probe(second)
+    if state_first != state_second:
+        raise MeasurementError(f"the points {first:g} and {second:g} lie on different branches")
+    if input_second == input_first:
+        raise MeasurementError("the comparator input does not move with temperature")
+    estimate = first + (target - input_first) * (second - first) / (input_second - input_first)
+    before = probe(estimate - resolution if second > first else estimate + resolution)[0]
+    after = probe(estimate + resolution if second > first else estimate - resolution)[0]
+    if before == state_first and after != state_first:
+        return estimate
+    rising = second > first
+    trial = (lambda t: probe(t)[0] != state_first) if rising else (lambda t: probe(t)[0] == state_first)
+    return bisect_edge(trial, estimate - fallback, estimate + fallback, resolution)

@@ -118,3 +118,61 @@ def test_missing_supply_run_fails():
 def test_garbled_file_fails():
     with pytest.raises(spicedata.DataError):
         spicedata.read_table(CASES / "garbled.dat")
+
+
+@pytest.mark.parametrize("edge", [124.437, 126.9])
+def test_bisection_finds_a_known_edge(edge):
+    calls = []
+
+    def trial(temperature):
+        calls.append(temperature)
+        return temperature >= edge
+
+    found = measure.bisect_edge(trial, 122.0, 128.0)
+    assert found == pytest.approx(edge, abs=0.01)
+    assert len(calls) <= 2 + 10
+
+
+def test_bisection_widens_a_window_that_misses():
+    assert measure.bisect_edge(lambda t: t >= 131.2, 122.0, 128.0) == pytest.approx(131.2, abs=0.01)
+
+
+def test_bisection_without_an_edge_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.bisect_edge(lambda t: False, 122.0, 128.0)
+
+
+def comparator(edge_input, slope, offset, curvature=0.0, centre=125.0):
+    """State and input of a comparator whose input is linear in temperature, with a little curvature."""
+    def probe(temperature):
+        value = slope * (temperature - centre) + curvature * (temperature - centre) ** 2
+        return value + offset > 0, value
+    return probe
+
+
+@pytest.mark.parametrize("offset", [-0.15e-3, 0.12e-3])
+def test_extrapolated_rising_edge(offset):
+    probe = comparator(0.0, 3.2e-3, offset)
+    edge = 125.0 - offset / 3.2e-3
+    found = measure.extrapolated_edge(probe, 123.5, 124.5, -offset)
+    assert found == pytest.approx(edge, abs=0.01)
+
+
+def test_extrapolated_falling_edge_from_above():
+    probe = comparator(0.0, 3.2e-3, 0.0)
+    found = measure.extrapolated_edge(probe, 126.5, 125.6, 0.0)
+    assert found == pytest.approx(125.0, abs=0.01)
+
+
+def test_extrapolation_falls_back_to_bisection():
+    # a curved input puts the straight-line estimate about 0.3 C off, which the confirmations catch
+    probe = comparator(0.0, 3.2e-3, 0.0, curvature=-1.0e-4)
+    edge = 125.0
+    found = measure.extrapolated_edge(probe, 121.0, 122.0, 0.0)
+    assert found == pytest.approx(edge, abs=0.01)
+
+
+def test_extrapolation_across_branches_fails():
+    probe = comparator(0.0, 3.2e-3, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.extrapolated_edge(probe, 124.0, 126.0, 0.0)
