@@ -31,9 +31,6 @@ cw_vptat vptat 0 40f
 cw_ith ith 0 30f
 cw_ifoot ifoot 0 30f
 
-* source stepping finds the operating point much faster than gmin stepping
-.option gminsteps=0
-
 .control
 set num_threads=1
 op

@@ -26,7 +26,8 @@ rinp drive INP 1k
 
 * trim code from one swept level, signed code = (1 - 2 TRIM7) magnitude
 vcode code 0 dc 0
-btrim7 code7 0 v={vdd}*(v(code) < -0.5 ? 1 : 0)
+vsign sign 0 dc 0
+btrim7 code7 0 v={vdd}*max(v(code) < -0.5 ? 1 : 0, v(sign) > 0.5 ? 1 : 0)
 btrim6 code6 0 v={vdd}*(floor((abs(v(code))+0.1)/64) - 2*floor((abs(v(code))+0.1)/128))
 btrim5 code5 0 v={vdd}*(floor((abs(v(code))+0.1)/32) - 2*floor((abs(v(code))+0.1)/64))
 btrim4 code4 0 v={vdd}*(floor((abs(v(code))+0.1)/16) - 2*floor((abs(v(code))+0.1)/32))
@@ -151,6 +152,55 @@ if decision > 8
 end
 echo "decision_us = $&decision"
 echo "decision_ok = $&decision_ok"
+
+* search from an offset of +0.9 and -0.9 step at code zero, then the residual with CMPM low
+* Each decision is an operating point with the servo open, read from the polarity of OUT.
+* Loop state is kept in variables because every analysis opens a new plot.
+save OUT INP INN VG
+let step = abs($mean_step)
+set step = "$&step"
+foreach fraction 0.9 -0.9
+  alter eservo gain = 0
+  alter vhalf dc = $&half_level
+  alter vcmpm dc = $&supply
+  let applied = ($fraction*$step - $untrimmed)/1000
+  set applied = "$&applied"
+  alter vtrip dc = $applied
+  alter vsign dc = 0
+  alter vcode dc = 0
+  op
+  let high = v(OUT) gt half_level
+  set sign_bit = "$&high"
+  alter vsign dc = $sign_bit
+  set magnitude = 0
+  foreach weight 64 32 16 8 4 2 1
+    let trial = $magnitude + $weight
+    let signed_code = trial*(1 - 2*$sign_bit)
+    alter vcode dc = $&signed_code
+    op
+    let now_high = v(OUT) gt half_level
+    if now_high = $sign_bit
+      set magnitude = "$&trial"
+    end
+  end
+  let signed_code = $magnitude*(1 - 2*$sign_bit)
+  alter vcode dc = $&signed_code
+
+  * biasing state, OUT held at the VG level as in the core loop
+  op
+  let vg_level = v(VG)
+  alter vcmpm dc = 0
+  alter vhalf dc = $&vg_level
+  alter eservo gain = 0.1
+  op
+  let residual = (-(v(INP) - v(INN)) + $applied)*1000/$step
+  if abs(v(OUT) - vg_level) > 0.05
+    echo "error: servo did not hold OUT at the VG level"
+    quit 1
+  end
+  echo "search from $fraction step: sign $sign_bit, magnitude $magnitude"
+  echo "centred_residual_lsb = $&residual"
+end
 quit 0
 .endc
 .end

@@ -46,8 +46,9 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - a PT trial after a high result is read through the hysteresis, two PT steps low
      - high
      - every trial starts from HOT low and is a rising edge, and the first rising code is kept
-     - the trip bench sweeps each trial up from 0 C, and prints the rising and falling trips of the 27 C code;
-       test ``test_pt_search_against_two_step_hysteresis`` from both sides
+     - the trip bench starts every PT trial on the 135 C code, so HOT is low when the trial code is applied;
+       tests ``test_pt_search_against_two_step_hysteresis`` from both sides and
+       ``test_pt_search_without_reset_would_read_low``
      - @DR5@
    * - DR6
      - trimming the 27 C code to 27.0 C and not to its table temperature shifts every code by up to 0.85 C
@@ -71,8 +72,8 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
    * - DR9
      - one supply per trip run, so the supply shift could not be measured
      - high
-     - the trip bench trims at 1.8 V and finds the 125 C code's trip at 1.7 and 1.9 V in one run through
-       alterparam, to 0.01 C
+     - the trip bench trims at 1.8 V and finds the 125 C code's trip at 1.7 and 1.9 V in one loaded circuit
+       through alterparam, each edge confirmed by a trial 0.01 C either side
      - trip ``supply_shift_125_c`` (row supply_shift); tests ``test_supply_shift_in_both_orders`` and
        ``test_missing_supply_run_fails``
      - @DR9@

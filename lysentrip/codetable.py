@@ -1,6 +1,7 @@
 """The threshold code table: each code's trip temperature at tt, from simulations of the analog front end."""
 
 import argparse
+import concurrent.futures
 import math
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import scipy.optimize
 
 from . import measure, spicedata
 from .ngspice import ROOT, Setup
+from .session import Session
 
 TABLE = ROOT / "tables" / "code_table.csv"
 CODES = ROOT / "tables" / "codes.spice"
@@ -17,11 +19,12 @@ NAMED = {"code_m50": -50.0, "code_m40": -40.0, "code_27": 27.0, "code_125": 125.
 DAC_CODES = 32
 TAPS = 16
 PT_NOMINAL = 32
-# each point of a temperature sweep costs a whole operating point here, so the grid is coarse and the
-# smooth ratios between the voltages are interpolated with splines
-SWEEP = (-60.0, 150.0, 25.0, 17.0)
+# every point costs a power-up transient, so the grid is coarse and the voltages are interpolated with splines
+GRID = (-60.0, -35.0, -10.0, 15.0, 40.0, 65.0, 90.0, 115.0, 140.0, 150.0)
+# the cascode bias of the core settles to 0.02% of its current in about 50 us after a power-up
+SETTLE = 80e-6
 MEASURED_DACS = (0, 16, 31)
-STEP_SWEEP = (7.0, 45.0, 10.0, 6.0)
+STEP_GRID = (10.0, 20.0, 30.0, 40.0)
 
 
 def tap_voltage(v_ith, v_ifoot, tap):
@@ -150,47 +153,62 @@ def alter_code(vdd, th=None, pt=None):
 
 
 def block_lines(th, pt):
-    """Core, DAC and ladder, with a bench amplifier holding VR at VBE in place of the biasing op-amp.
-
-    The trimmed op-amp leaves a residual of a fraction of a trim step, so the bench amplifier stands
-    for it in the table; the transistor trip runs use the real op-amps.
-    """
-    lines = ["vsupply vdd 0 {vdd}", "xcore vbe vr vg vc porn vdd 0 ptat_core",
-             "ebias vg_amp 0 vr vbe 1e5", "rbias vg_amp vg 10k", "cvg vg 0 1p",
+    """Core, DAC and ladder on a supply ramp, with a bench transconductor into a capacitor holding VR at
+    VBE in place of the biasing op-amp. The trimmed op-amp leaves a residual of a fraction of a trim step, so the bench
+    amplifier stands for it in the table; the transistor trip runs use the real op-amps."""
+    lines = ["vsupply vdd 0 pwl(0 0 1u {vdd})", "xcore vbe vr vg vc porn vdd 0 ptat_core",
+             "gbias 0 vg vr vbe 1e-4", "cbias vg 0 10p", "rbias vg 0 1g",
              "xdac vg vc th8 th7 th6 th5 th4 pt5 pt4 pt3 pt2 pt1 pt0 0 ith ifoot vdd 0 thdac",
-             "xladder ith ifoot th3 th2 th1 th0 vptat vdd 0 ladder", ".option gminsteps=0"]
+             "xladder ith ifoot th3 th2 th1 th0 vptat vdd 0 ladder"]
     return lines + code_sources(th, pt)
 
 
-def sweep_control(name, vectors, sweep=SWEEP):
-    """Temperature sweeps from 25 C outward, because an operating point from cold start can fail at -60 C."""
-    start, stop, step_up, step_down = sweep
-    lines = []
-    for direction, (first, last, increment) in (("up", (25.0, stop, step_up)), ("down", (25.0, start, -step_down))):
-        lines += [f"dc temp {first:g} {last:g} {increment:g}", f"wrdata {name}_{direction}.dat {vectors}"]
-    return lines
+class Blocks:
+    """The blocks of block_lines, loaded once. An operating point of the DAC and core can fail to converge
+    away from room temperature, so each point is the end of a short power-up transient instead."""
+
+    def __init__(self, setup, th, pt):
+        deck = setup.deck("code table blocks", "\n".join(block_lines(th, pt)))
+        (setup.folder / "code_table.sp").write_text(deck)
+        self.session = Session(deck, setup.folder / "code_table.log")
+        self.vdd = setup.vdd
+
+    def point(self, temperature, th=None, pt=None, names=("v(ith)", "v(ifoot)", "v(vbe)")):
+        for line in alter_code(self.vdd, th, pt):
+            self.session.command(line)
+        self.session.command(f"option temp={temperature:g}")
+        self.session.command(f"tran 100n {SETTLE:g} 0 500n")
+        return [self.session.vector(name)[-1] for name in names]
 
 
-def read_sweeps(setup, name, columns):
-    up = spicedata.read_table(setup.folder / f"{name}_up.dat")
-    down = spicedata.read_table(setup.folder / f"{name}_down.dat")
-    merged = {}
-    for column in ("temp-sweep", *columns):
-        values = numpy.concatenate([spicedata.column(down, column)[::-1][:-1], spicedata.column(up, column)])
-        merged[column] = values
-    return merged
+def worker_setup(setup, name):
+    """A run folder of its own for each worker."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = Setup.__new__(Setup)
+    copy.__dict__.update(setup.__dict__, folder=folder)
+    return copy
+
+
+def measure_dac(setup, dac):
+    blocks = Blocks(worker_setup(setup, f"dac{dac}"), dac * TAPS, PT_NOMINAL)
+    values = numpy.array([blocks.point(t) for t in GRID])
+    return {"temp-sweep": numpy.array(GRID), "v(ith)": values[:, 0], "v(ifoot)": values[:, 1],
+            "v(vbe)": values[:, 2]}
+
+
+def measure_trim(setup, code, pt):
+    blocks = Blocks(worker_setup(setup, f"pt{pt}"), code, pt)
+    values = numpy.array([blocks.point(t, names=("v(vptat)", "v(vbe)")) for t in STEP_GRID])
+    return table_temperature(numpy.array(STEP_GRID), values[:, 0], values[:, 1])
 
 
 def simulate(setup):
-    """V(ITH), V(IFOOT) and V_BE against temperature for the smallest, middle and largest DAC codes."""
-    vectors = "v(ith) v(ifoot) v(vbe)"
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for dac in MEASURED_DACS:
-        control += alter_code(setup.vdd, th=dac * TAPS)
-        control += sweep_control(f"dac{dac}", vectors)
-    control += [".endc"]
-    setup.run("code_table", "code table sweeps at tt", "\n".join(block_lines(0, PT_NOMINAL) + control))
-    return {dac: read_sweeps(setup, f"dac{dac}", ("v(ith)", "v(ifoot)", "v(vbe)")) for dac in MEASURED_DACS}
+    """V(ITH), V(IFOOT) and V_BE against temperature for the smallest, middle and largest DAC codes,
+    one worker process each, since the shared library holds one circuit a process."""
+    with concurrent.futures.ProcessPoolExecutor(len(MEASURED_DACS)) as pool:
+        jobs = {dac: pool.submit(measure_dac, setup, dac) for dac in MEASURED_DACS}
+        return {dac: job.result() for dac, job in jobs.items()}
 
 
 def interpolate_dacs(measured):
@@ -210,13 +228,9 @@ def interpolate_dacs(measured):
 
 
 def simulate_trim_step(setup, code):
-    found = []
-    for pt in (PT_NOMINAL, PT_NOMINAL + 1):
-        control = [".control", "set wr_singlescale", "set wr_vecnames"]
-        control += sweep_control(f"step{pt}", "v(vptat) v(vbe)", STEP_SWEEP) + [".endc"]
-        setup.run(f"trim_step{pt}", "trim step at tt", "\n".join(block_lines(code, pt) + control))
-        data = read_sweeps(setup, f"step{pt}", ("v(vptat)", "v(vbe)"))
-        found.append(table_temperature(data["temp-sweep"], data["v(vptat)"], data["v(vbe)"]))
+    with concurrent.futures.ProcessPoolExecutor(2) as pool:
+        jobs = [pool.submit(measure_trim, setup, code, pt) for pt in (PT_NOMINAL, PT_NOMINAL + 1)]
+        found = [job.result() for job in jobs]
     if None in found:
         raise measure.MeasurementError(f"code {code} does not trip inside the sweep")
     return found[1] - found[0]

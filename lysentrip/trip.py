@@ -13,8 +13,9 @@ TRIM_TEMP = 27.0
 CLOCK_PERIOD = 10e-6
 POWER_UP_END = 360e-6
 # each trial powers the switch up on the start code, which sets HOT, then applies the code under test
-SWITCH_AT = 12e-6
-TRIAL_END = 22e-6
+# and settles first, because the cascode bias of the core takes about 50 us to come within 0.02%
+SWITCH_AT = 60e-6
+TRIAL_END = 80e-6
 RESOLUTION_C = 0.01
 
 
