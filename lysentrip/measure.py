@@ -129,12 +129,12 @@ def bisect_edge(trial, low, high, resolution=0.01, widen=4.0, tries=3):
     return (low + high) / 2
 
 
-def extrapolated_edge(probe, first, second, target, resolution=0.01, fallback=0.5):
-    """Edge of a comparator from its input on one branch, confirmed by a trial either side.
+def extrapolated_edge(probe, first, second, target, resolution=0.01, gallops=10):
+    """Edge of a comparator from its input on one branch, then a search outward from the estimate.
 
     probe(t) returns (state, input) after a trial at t. first and second lie on the branch before the edge,
-    where the input is smooth, and the edge is where the input reaches target. When either confirmation
-    fails, a bisection over fallback either side of the estimate takes over.
+    where the input is smooth, and the edge is estimated where the input reaches target. Trials then step
+    away from the estimate in doubling steps until the state changes, and a bisection ends within resolution.
     """
     state_first, input_first = probe(first)
     state_second, input_second = probe(second)
@@ -143,10 +143,33 @@ def extrapolated_edge(probe, first, second, target, resolution=0.01, fallback=0.
     if input_second == input_first:
         raise MeasurementError("the comparator input does not move with temperature")
     estimate = first + (target - input_first) * (second - first) / (input_second - input_first)
-    before = probe(estimate - resolution if second > first else estimate + resolution)[0]
-    after = probe(estimate + resolution if second > first else estimate - resolution)[0]
-    if before == state_first and after != state_first:
-        return estimate
-    rising = second > first
-    trial = (lambda t: probe(t)[0] != state_first) if rising else (lambda t: probe(t)[0] == state_first)
-    return bisect_edge(trial, estimate - fallback, estimate + fallback, resolution)
+    # oriented so that beyond(t) is true on the far side of the edge, whichever way the branch runs
+    sign = 1.0 if second > first else -1.0
+    beyond = lambda t: probe(sign * t)[0] != state_first
+    near, step = sign * estimate, resolution
+    if beyond(near):
+        far = near
+        near = far - step
+        for _ in range(gallops):
+            if not beyond(near):
+                break
+            far, step = near, step * 2
+            near = far - step
+        else:
+            raise MeasurementError(f"no edge within {step:g} C before the estimate {estimate:.3f}")
+    else:
+        far = near + step
+        for _ in range(gallops):
+            if beyond(far):
+                break
+            near, step = far, step * 2
+            far = near + step
+        else:
+            raise MeasurementError(f"no edge within {step:g} C beyond the estimate {estimate:.3f}")
+    while far - near > resolution * (1 + 1e-9):
+        middle = (near + far) / 2
+        if beyond(middle):
+            far = middle
+        else:
+            near = middle
+    return sign * (near + far) / 2

@@ -13,9 +13,10 @@ TRIM_TEMP = 27.0
 CLOCK_PERIOD = 10e-6
 POWER_UP_END = 360e-6
 # each trial powers the switch up on the start code, which sets HOT, then applies the code under test
-# and settles first, because the cascode bias of the core takes about 50 us to come within 0.02%
-SWITCH_AT = 60e-6
-TRIAL_END = 80e-6
+# after 35 us, when the cascode bias of the core has come within about 0.05% of its current; the code
+# table waits 80 us, so a trial can read the trip up to about 0.1 C off
+SWITCH_AT = 35e-6
+TRIAL_END = 50e-6
 RESOLUTION_C = 0.01
 
 
@@ -143,8 +144,13 @@ def main():
 
     def rising(code, vdd, guess):
         trials.supply(vdd)
-        probe = lambda t: trials.probe(t, hot_code, code, pt)
-        return measure.extrapolated_edge(probe, guess - 2.0, guess - 1.0, target, RESOLUTION_C)
+        seen = {}
+        probe = lambda t: seen[t] if t in seen else seen.setdefault(t, trials.probe(t, hot_code, code, pt))
+        # both points well below the edge, on the branch with HOT low, however far the corner moves it
+        for shift in (4.0, 8.0, 12.0):
+            if not probe(guess - shift)[0]:
+                return measure.extrapolated_edge(probe, guess - shift, guess - shift + 1.0, target, RESOLUTION_C)
+        raise measure.MeasurementError(f"HOT is high 12 C below the table temperature {guess:.2f} C")
 
     def falling(code, rise):
         probe = lambda t: trials.probe(t, cold_code, code, pt)

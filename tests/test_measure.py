@@ -164,8 +164,8 @@ def test_extrapolated_falling_edge_from_above():
     assert found == pytest.approx(125.0, abs=0.01)
 
 
-def test_extrapolation_falls_back_to_bisection():
-    # a curved input puts the straight-line estimate about 0.3 C off, which the confirmations catch
+def test_extrapolation_searches_outward_when_the_estimate_is_off():
+    # a curved input puts the straight-line estimate about 0.3 C off
     probe = comparator(0.0, 3.2e-3, 0.0, curvature=-1.0e-4)
     edge = 125.0
     found = measure.extrapolated_edge(probe, 121.0, 122.0, 0.0)
@@ -176,3 +176,15 @@ def test_extrapolation_across_branches_fails():
     probe = comparator(0.0, 3.2e-3, 0.0)
     with pytest.raises(measure.MeasurementError):
         measure.extrapolated_edge(probe, 124.0, 126.0, 0.0)
+
+
+def test_extrapolation_on_the_edge_needs_four_trials():
+    calls = []
+    inner = comparator(0.0, 3.2e-3, 0.0)
+
+    def probe(temperature):
+        calls.append(temperature)
+        return inner(temperature)
+
+    assert measure.extrapolated_edge(probe, 121.0, 122.0, 0.0) == pytest.approx(125.0, abs=0.01)
+    assert len(calls) == 4
