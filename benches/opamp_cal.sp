@@ -26,7 +26,8 @@ xsearch_p inn follow vbe vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 xfollow_n inn follow out 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollow_p inn cmpm out vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cinn inn 0 20f
-cout out 0 20f
+* the follower drives the load that VG puts on an op-amp in use
+cout out 0 5p
 
 * output polarity to the search
 xcmp1 out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_1

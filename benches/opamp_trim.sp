@@ -175,12 +175,13 @@ foreach fraction 0.9 -0.9
   set magnitude = 0
   foreach weight 64 32 16 8 4 2 1
     let trial = $magnitude + $weight
+    set candidate = "$&trial"
     let signed_code = trial*(1 - 2*$sign_bit)
     alter vcode dc = $&signed_code
     op
     let now_high = v(OUT) gt half_level
     if now_high = $sign_bit
-      set magnitude = "$&trial"
+      set magnitude = $candidate
     end
   end
   let signed_code = $magnitude*(1 - 2*$sign_bit)

@@ -57,6 +57,19 @@ Gain at ff_hot
    The gain was 84 to 86 dB at ff_hot. A smaller diode fraction and longer cascodes raise it to 89.4 dB at
    VDD/2 and 90.6 dB at VG, and longer loads, which would raise it further, slow the decision past 9 us.
 
+Core loop unstable with 1 pF of Miller capacitance
+   With the real swap, comparator op-amp and DAC on VG (about 4 to 5 pF) the core loop had -15 degrees of
+   phase margin at tt. Near the crossover the second stage has a gain of only about 4, so the Miller
+   capacitor did not split the poles, and the unity crossing hardly moved as it grew. A 5 pF MIM Miller
+   capacitor with a 150 kOhm res_high_po nulling resistor on the first-stage side gives 70, 78 and 90
+   degrees at tt, ss_cold and ff_hot in the loop testbench, with the search unchanged because the capacitor
+   is open while CMPM is high.
+
+Input pair headroom at ff_hot
+   At ff_hot the tail of the input pair sits at 0.46 V, below V_BE at 0.49 V, so the pair is at the edge
+   of triode and the loop gain falls to 35 dB. This is not fixed, and the core loop holds VR within 2.9 mV
+   of VBE there before calibration.
+
 Threshold DAC and ladder
 ------------------------
 
@@ -116,9 +129,27 @@ Cost of a temperature point
    because the sweep does not continue from the previous point. The trip bench therefore powers the
    front end up at each trial temperature with the search's codes held, switches from a start code that
    sets HOT to the code under test, and reads HOT and the comparator input at the end. Each edge is
-   estimated from two trials on its own branch, where the comparator input is smooth, and confirmed by a
-   trial 0.01 C either side, so an edge costs four trials instead of eleven. The code table is taken from
-   a coarse temperature grid of the core, DAC and ladder with splines through the voltages.
+   estimated from two trials on its own branch, where the comparator input is smooth, and the search then
+   steps outward from the estimate in doubling steps from 0.01 C, so an edge costs four to eight trials
+   instead of eleven. The code table is taken from a coarse temperature grid of the core, DAC and ladder
+   with splines through the voltages.
+
+Code table between DAC codes
+   A first pass measured three DAC codes and interpolated the others, which is exact only while every unit
+   is saturated. The largest code leaves saturation where V(ITH) is high, and the middle code came out
+   8.7 % off the interpolation at the hot end. Each DAC code is now also measured at three temperatures
+   around the trips of its own taps, where V(ITH) is below 0.9 V.
+
+Operating points away from room temperature
+   An operating point of the core, DAC and ladder converged at 25 C but failed at -9 C and below, where
+   source stepping ended in a singular matrix at a Q8 emitter. The table takes each point from the end of
+   an 80 us power-up transient instead, with a bench transconductor into 10 pF holding VR at VBE. A faster
+   bench amplifier (a voltage source of gain 1e5) stopped the transient with a time step too small.
+
+Slow cascode bias after power-up
+   The cascode bias VC settles slowly after a power-up, so the DAC current is still 0.17 % low 30 us after
+   the ramp and within 0.02 % only after about 50 us. The code table waits 80 us and a trip trial 35 us
+   before the code under test is applied.
 
 Benches
 -------

@@ -73,7 +73,7 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - one supply per trip run, so the supply shift could not be measured
      - high
      - the trip bench trims at 1.8 V and finds the 125 C code's trip at 1.7 and 1.9 V in one loaded circuit
-       through alterparam, each edge confirmed by a trial 0.01 C either side
+       through alterparam, each edge bracketed by trials 0.01 C apart
      - trip ``supply_shift_125_c`` (row supply_shift); tests ``test_supply_shift_in_both_orders`` and
        ``test_missing_supply_run_fails``
      - @DR9@
