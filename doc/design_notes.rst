@@ -70,6 +70,20 @@ Input pair headroom at ff_hot
    of triode and the loop gain falls to 35 dB. This is not fixed, and the core loop holds VR within 2.9 mV
    of VBE there before calibration.
 
+Calibration under mismatch
+   In the op-amp calibration testbench the residual after the search follows the mismatch of each sample,
+   with either sign, up to 1.1 mV at tt, 15 mV at ss_cold and 1.8 mV at ff_hot over 16 samples, while the
+   whole switch without mismatch settles within 0.084 mV at every corner. The offset that the search sees
+   (CMPM high, Miller capacitor parked, output near VDD/2) is therefore not the offset of the compensated
+   op-amp under mismatch. The cause is not found yet. The low-gain first-stage load, whose clamps are
+   referred to a replica, is the first suspect, because a second-stage or clamp mismatch divided by a
+   first-stage gain of 20 to 30 is of this size.
+
+Unloaded follower in the calibration testbench
+   With 20 fF on its output, the op-amp as a follower, compensated for the 4 to 5 pF on VG, did not
+   settle, and a window average of the output read -0.17 mV at tt where the settled value is 0.24 mV. The
+   follower now drives 5 pF, the load of VG on an op-amp in use.
+
 Threshold DAC and ladder
 ------------------------
 
@@ -162,3 +176,8 @@ Measurements in the control block
    ``meas`` in a control block does not take ``par()`` expressions, and deck parameters are not vectors
    there. Differences are formed with ``let`` first, and analysis lengths are dot cards that read the
    parameters.
+
+Vectors across analyses
+   In the search of the op-amp testbench a candidate code formed with ``let`` was gone after the next
+   operating point, which opens a new plot, so the magnitude was never kept and the centred residual was
+   read at magnitude zero. The candidate is kept in a ``set`` variable.

@@ -22,26 +22,26 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - high
      - CMPM opens the Miller capacitor at both plates, which are parked on local replicas
      - opamp_trim ``decision_ok`` (row decision) at every corner, row residual_offset_mismatch
-     - @DR1@
+     - met in the schematic: decision_ok = 1 at tt, ss_cold and ff_hot (6.5, 7.3 and 7.1 us); row residual_offset_mismatch unmet, see DR3
    * - DR2
      - a plate parked on VG kicks the core, POR_N falls and the search restarts
      - high
      - plates parked on local replicas, POR_N latched and cleared only by a supply collapse, Schmitt input,
        two-flop release, four settle cycles
      - switch ``por_edges`` (row por_edges) at every corner and both ramps; the logic reset test is not built yet
-     - @DR2@
+     - met in the schematic: por_edges = 1 at every corner and both ramps; the logic reset test is not built yet
    * - DR3
      - the residual reaches about 0.25 mV at ff_hot with 80 dB of gain and late decisions
      - high
      - gain of at least 90 dB, decisions right to 0.03 mV within 8 us, residual budget 0.12 mV at 125 C
      - switch ``residual_offset_mv`` (row residual_offset) at ff_hot and both ramps, opamp_trim ``decision_ok``
-     - @DR3@
+     - met without mismatch: the whole switch holds both residuals within 0.084 mV at every corner and ramp; unmet over mismatch in opamp_cal (up to 15 mV at ss_cold), listed in signoff/pending
    * - DR4
      - a plain binary pair has its largest carry and step error at mid-scale, where offsets cluster
      - high
      - sign-magnitude code with split units, so the large carries fall at 3.2 and 6.4 mV
      - opamp_trim ``step_error_lsb`` over 16 mismatch samples (row trim_step_error)
-     - @DR4@
+     - unmet: 0.5 to 3.1 LSB at the carries over mismatch samples against 0.3, listed in signoff/pending
    * - DR5
      - a PT trial after a high result is read through the hysteresis, two PT steps low
      - high
@@ -49,26 +49,26 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - the trip bench starts every PT trial on the 135 C code, so HOT is low when the trial code is applied;
        tests ``test_pt_search_against_two_step_hysteresis`` from both sides and
        ``test_pt_search_without_reset_would_read_low``
-     - @DR5@
+     - met in the tests; the trip bench applies the rule at every corner
    * - DR6
      - trimming the 27 C code to 27.0 C and not to its table temperature shifts every code by up to 0.85 C
      - high
      - the committed correction is applied after the search (with the sign of DR14)
      - trip ``error_125_c`` (row trip_125) at every corner; the model is not built yet
-     - @DR6@
+     - @TRIP125@
    * - DR7
      - a part calibrated at -40 C and heated to the 125 C code keeps 0.71 of its threshold offset
      - medium
      - threshold part of the untrimmed offset at most 0.6 mV, power-up temperature drawn in the model
      - opamp_trim ``untrimmed_offset_mv`` (total only, row untrimmed_offset); ``make sim TEMP=-40`` powers up
        again at -40 C with PT held; the threshold part and the model are not built yet
-     - @DR7@
+     - unmet for the total: 3 sigma of about 4 mV over 16 samples at tt against 3 mV; the threshold part and the model are not built yet
    * - DR8
      - leakage of about 31 dumped units at ff_hot moves V_PTAT by 0.2%, which the 27 C trim can't take out
      - medium
      - all dumped units together at most 0.02% of I_TH at ff_hot
      - trip ``leakage_pct`` (row dac_leakage)
-     - @DR8@
+     - @LEAK@
    * - DR9
      - one supply per trip run, so the supply shift could not be measured
      - high
@@ -76,25 +76,25 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
        through alterparam, each edge bracketed by trials 0.01 C apart
      - trip ``supply_shift_125_c`` (row supply_shift); tests ``test_supply_shift_in_both_orders`` and
        ``test_missing_supply_run_fails``
-     - @DR9@
+     - @SHIFT@
    * - DR10
      - at ss_cold VDD ends at exactly 1.7 V, so a crossing finds nothing
      - high
      - t0 is ramp_us x 1.7 / vdd on the ideal source, and a missing RDY edge fails the run
      - switch ``rdy_us`` at ss_cold; tests ``test_vdd_trace_ending_at_exactly_1p7`` and ``test_missing_edge_fails``
-     - @DR10@
+     - met in the schematic: rdy_us at most 264.1 at every corner and ramp, 264.0 at ss_cold; both tests pass
    * - DR11
      - a stuck HOT is invisible at the range ends, and a registered HOT freezes with CLK stopped
      - medium
      - codes from -50 to 135 C, HOT a static gate of RDY and CMP, CLK stopped after RDY and both levels checked
      - switch ``function_errors`` (rows function_tt and function)
-     - @DR11@
+     - met in the schematic: function_errors = 0 at every corner and both ramps
    * - DR12
      - a core-start row at 2% of final fails while the untrimmed op-amp biases the core
      - medium
      - the core start is judged at 10% of final, the 2% condition stays with RDY
      - switch ``core_start_us`` and ``rdy_us`` at ss_cold, both ramps
-     - @DR12@
+     - met in the schematic: core_start_us at most 11.3 (ss_cold, 1 us ramp), and the 2% settling is inside rdy_us
    * - DR13
      - a half-LSB unit present in the search and in use only adds to the searched offset, so the residual
        reaches a whole step (0.13 mV at 125 C, 0.18 mV with the decision and gain terms)
@@ -103,7 +103,7 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
        search ends, so the residual lies within half a step
      - opamp_trim ``centred_residual_lsb`` for input offsets just under one step of either sign
        (row centred_residual)
-     - @DR13@
+     - met in the schematic: centred_residual_lsb within -0.46 and +0.58 at the corners and over the tt samples
    * - DR14
      - the committed correction was added, so the 27 C code trips two steps wrong (about 0.7 C at the 125 C code)
      - high
@@ -111,17 +111,17 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
        round((T(n27) - 27 C) / step)
      - test ``test_committed_correction_on_each_side_of_27`` with T(n27) on both sides of 27 C, checking the trip
        of n27 itself
-     - @DR14@
+     - met in the tests; the trip bench applies the subtracted correction
    * - DR15
      - no bench measures the offset drift with codes held, the largest term of the trip error
      - high
      - opamp_trim calibrates mismatch samples at -40, 27 and 125 C and measures each held code at the other
        temperatures, as a project row that feeds the model
      - not built yet (pending)
-     - @DR15@
+     - not built yet, listed in signoff/pending
    * - DR16
      - the cold alarm is HOT falling, which comes below the rising trip, so a rising-edge row misses it
      - medium
      - the -40 C code is judged on both edges against its table temperature
      - trip prints ``error_m40_c`` for the rising and the falling edge, and row trip_m40 judges both
-     - @DR16@
+     - @M40@

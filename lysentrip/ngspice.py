@@ -73,9 +73,19 @@ class Setup:
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def deck(self, title, body):
-        """A whole deck: title, models, cells, then the body with $ROOT filled in."""
-        return "\n".join([f"* {title}", self.header, f'.include "{self.cells}"',
-                          body.replace("$ROOT", str(ROOT)), ".end", ""])
+        """A whole deck: title, models, cells, then the body with the project's own includes inlined and
+        $ROOT filled in, since an included netlist can name $ROOT too (the search's d_cosim file)."""
+        lines = []
+        for line in body.splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                target = Path(words[1].strip('"').replace("$ROOT", str(ROOT)))
+                if ROOT in target.resolve().parents:
+                    lines += inline(target).splitlines()
+                    continue
+            lines.append(line)
+        text = "\n".join(lines).replace("$ROOT", str(ROOT))
+        return "\n".join([f"* {title}", self.header, f'.include "{self.cells}"', text, ".end", ""])
 
     def run(self, name, title, body, minutes=20):
         deck = self.folder / f"{name}.sp"
