@@ -190,12 +190,13 @@ foreach fraction 0.9 -0.9
   * biasing state, OUT held at the VG level as in the core loop
   op
   let vg_level = v(VG)
+  set vg_level = "$&vg_level"
   alter vcmpm dc = 0
-  alter vhalf dc = $&vg_level
+  alter vhalf dc = $vg_level
   alter eservo gain = 0.1
   op
   let residual = (-(v(INP) - v(INN)) + $applied)*1000/$step
-  if abs(v(OUT) - vg_level) > 0.05
+  if abs(v(OUT) - $vg_level) > 0.05
     echo "error: servo did not hold OUT at the VG level"
     quit 1
   end

@@ -146,7 +146,9 @@ Cost of a temperature point
    estimated from two trials on its own branch, where the comparator input is smooth, and the search then
    steps outward from the estimate in doubling steps from 0.01 C, so an edge costs four to eight trials
    instead of eleven. The code table is taken from a coarse temperature grid of the core, DAC and ladder
-   with splines through the voltages.
+   with splines through the voltages. A trial with 35 us of settling still costs about 100 s, so the
+   production trim and the six edges of a corner take over an hour. The trip bench therefore runs by
+   ``make sim`` and is not part of CI, and its rows stay in the pending list.
 
 Code table between DAC codes
    A first pass measured three DAC codes and interpolated the others, which is exact only while every unit

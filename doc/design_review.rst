@@ -49,13 +49,13 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - the trip bench starts every PT trial on the 135 C code, so HOT is low when the trial code is applied;
        tests ``test_pt_search_against_two_step_hysteresis`` from both sides and
        ``test_pt_search_without_reset_would_read_low``
-     - met in the tests; the trip bench applies the rule at every corner
+     - met in the tests; the trip bench applies the rule, but does not run in CI
    * - DR6
      - trimming the 27 C code to 27.0 C and not to its table temperature shifts every code by up to 0.85 C
      - high
      - the committed correction is applied after the search (with the sign of DR14)
      - trip ``error_125_c`` (row trip_125) at every corner; the model is not built yet
-     - @TRIP125@
+     - not measured: the trip bench takes over an hour at each corner, so it runs by ``make sim`` and not in CI; listed in signoff/pending
    * - DR7
      - a part calibrated at -40 C and heated to the 125 C code keeps 0.71 of its threshold offset
      - medium
@@ -67,8 +67,8 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - leakage of about 31 dumped units at ff_hot moves V_PTAT by 0.2%, which the 27 C trim can't take out
      - medium
      - all dumped units together at most 0.02% of I_TH at ff_hot
-     - trip ``leakage_pct`` (row dac_leakage)
-     - @LEAK@
+     - thdac ``leakage_pct`` (row dac_leakage), also printed by the trip bench
+     - met in the schematic: thdac ``leakage_pct`` @LEAKFIG@
    * - DR9
      - one supply per trip run, so the supply shift could not be measured
      - high
@@ -76,7 +76,7 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
        through alterparam, each edge bracketed by trials 0.01 C apart
      - trip ``supply_shift_125_c`` (row supply_shift); tests ``test_supply_shift_in_both_orders`` and
        ``test_missing_supply_run_fails``
-     - @SHIFT@
+     - not measured: the trip bench takes over an hour at each corner, so it runs by ``make sim`` and not in CI; listed in signoff/pending; both tests pass
    * - DR10
      - at ss_cold VDD ends at exactly 1.7 V, so a crossing finds nothing
      - high
@@ -111,7 +111,7 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
        round((T(n27) - 27 C) / step)
      - test ``test_committed_correction_on_each_side_of_27`` with T(n27) on both sides of 27 C, checking the trip
        of n27 itself
-     - met in the tests; the trip bench applies the subtracted correction
+     - met in the tests; the trip bench applies the subtracted correction, but does not run in CI
    * - DR15
      - no bench measures the offset drift with codes held, the largest term of the trip error
      - high
@@ -124,4 +124,4 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - medium
      - the -40 C code is judged on both edges against its table temperature
      - trip prints ``error_m40_c`` for the rising and the falling edge, and row trip_m40 judges both
-     - @M40@
+     - not measured: the trip bench takes over an hour at each corner, so it runs by ``make sim`` and not in CI; listed in signoff/pending

@@ -62,7 +62,8 @@ make rtl
 
 `make sim` (CORNER, TEMP and VDD, default tt, 27 and 1.8) calibrates the whole switch after a supply
 ramp, trims PT at 27 C and 1.8 V, and then finds both trip points of the 125 C and -40 C codes from each
-alarm state. `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and
+alarm state. It takes over an hour at one corner, so CI does not run it and the trip rows stay in
+`signoff/pending`. `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and
 both residual offsets. The test command, which CI runs, is
 
 ```
