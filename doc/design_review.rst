@@ -68,7 +68,7 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - medium
      - all dumped units together at most 0.02% of I_TH at ff_hot
      - thdac ``leakage_pct`` (row dac_leakage), also printed by the trip bench
-     - met in the schematic: thdac ``leakage_pct`` @LEAKFIG@
+     - met in the schematic: thdac ``leakage_pct`` 0.0015, 0.0020 and 0.0066 % at tt, ss_cold and ff_hot against 0.02 %
    * - DR9
      - one supply per trip run, so the supply shift could not be measured
      - high

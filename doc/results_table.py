@@ -36,7 +36,9 @@ def table(values_path, limits_path, run):
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0]
             found.setdefault((record["row"], corner), []).append((float(record["value"]), record["netlist"]))
-    lines = [f"Figures of {run}, from the schematic, worst value at each corner over every condition and sample.",
+    lines = [f"Figures of {run}, from the schematic: the worst value at each corner over every condition and "
+             "sample, or for a row judged on 3 sigma the worse end of the mean plus or minus 3 sigma (sample "
+             "standard deviation, as computed here). Not run means that no bench printed the figure.",
              "", "| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for name, row in rows.items():
         cells = []
@@ -47,6 +49,14 @@ def table(values_path, limits_path, run):
             values = found.get((name, corner))
             if not values:
                 cells.append("not run")
+                continue
+            if row.get("statistic") == "3sigma" and len(values) > 1:
+                numbers = [value for value, _ in values]
+                mean = sum(numbers) / len(numbers)
+                sigma = (sum((value - mean) ** 2 for value in numbers) / (len(numbers) - 1)) ** 0.5
+                bounds = (mean - 3 * sigma, mean + 3 * sigma)
+                worst = max(bounds, key=lambda value: (not judged(row, value), abs(value)))
+                cells.append(f"{worst:.4g} (3 sigma) {'met' if judged(row, worst) else 'unmet'}")
                 continue
             worst = max(values, key=lambda item: (not judged(row, item[0]), abs(item[0])))[0]
             cells.append(f"{worst:.4g} {'met' if judged(row, worst) else 'unmet'}")
