@@ -140,12 +140,6 @@ AFE_PINS = ("vdd 0 th8 th7 th6 th5 th4 th3 th2 th1 th0 pt5 pt4 pt3 pt2 pt1 pt0 h
             + " ".join(f"lta{bit}" for bit in range(7, -1, -1)) + " " + " ".join(f"ltb{bit}" for bit in range(7, -1, -1)))
 
 
-def afe_lines():
-    return ['.include "$ROOT/circuits/lysen_trip_afe.spice"',
-            "vsupply vdd_s 0 {vdd}", "rsupply vdd_s vdd 10",
-            f"xdut {AFE_PINS} lysen_trip_afe", "chot hot 0 50f", "crdy rdy 0 50f"]
-
-
 def alter_code(vdd, th=None, pt=None):
     lines = []
     for bit in range(9 if th is not None else 0):
@@ -193,18 +187,16 @@ def worker_setup(setup, name):
     return copy
 
 
-def measure_dac(setup, dac):
-    blocks = Blocks(worker_setup(setup, f"dac{dac}"), dac * TAPS, PT_NOMINAL)
-    values = numpy.array([blocks.point(t) for t in GRID])
-    return {"temp-sweep": numpy.array(GRID), "v(ith)": values[:, 0], "v(ifoot)": values[:, 1],
-            "v(vbe)": values[:, 2]}
-
-
-def measure_near(setup, dac, temperatures):
-    """One DAC code at three temperatures around the trips of its taps."""
-    blocks = Blocks(worker_setup(setup, f"near{dac}"), dac * TAPS, PT_NOMINAL)
+def measure_near(setup, dac, temperatures, folder="near"):
+    """One DAC code at the given temperatures."""
+    blocks = Blocks(worker_setup(setup, f"{folder}{dac}"), dac * TAPS, PT_NOMINAL)
     values = numpy.array([blocks.point(t) for t in temperatures])
     return (numpy.array(temperatures), values[:, 0], values[:, 1], values[:, 2])
+
+
+def measure_dac(setup, dac):
+    temperature, v_ith, v_ifoot, v_be = measure_near(setup, dac, GRID, folder="dac")
+    return {"temp-sweep": temperature, "v(ith)": v_ith, "v(ifoot)": v_ifoot, "v(vbe)": v_be}
 
 
 def refine(setup, rows):
