@@ -182,4 +182,10 @@ Measurements in the control block
 Vectors across analyses
    In the search of the op-amp testbench a candidate code formed with ``let`` was gone after the next
    operating point, which opens a new plot, so the magnitude was never kept and the centred residual was
-   read at magnitude zero. The candidate is kept in a ``set`` variable.
+   read at magnitude zero. The candidate is kept in a ``set`` variable, and so is the VG level that the
+   servo holds OUT at, which was lost the same way and voided the nominal runs.
+
+$ROOT in an included netlist
+   The trip bench's power-up deck included the top netlist, whose d_cosim model names its compiled search
+   through $ROOT, and only the deck's own text had $ROOT filled in, so the search never ran. Command-bench
+   decks now inline the project's own includes before $ROOT is filled in.
