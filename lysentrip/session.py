@@ -37,12 +37,21 @@ class Session:
                                   self.callbacks[3], None)
         for line in ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"):
             self.command(line)
+        self.log_path = log_path
+        self.loaded = False
+        self.load(deck_text)
+
+    def load(self, deck_text):
+        """Loads a deck in place of the one before, whose circuit is removed so that memory stays flat."""
+        if self.loaded:
+            self.command("remcirc")
         circuit = [line.encode() for line in deck_text.splitlines()] + [None]
         array = (ctypes.c_char_p * len(circuit))(*circuit)
         mark = len(self.lines)
         if self.library.ngSpice_Circ(array) != 0:
-            raise SimulationError(f"ngspice could not load the deck; see {log_path}")
+            raise SimulationError(f"ngspice could not load the deck; see {self.log_path}")
         self._check(mark, "loading the deck")
+        self.loaded = True
 
     def _output(self, text, _ident, _user):
         line = text.decode(errors="replace")
@@ -72,6 +81,19 @@ class Session:
         if not info or not info.contents.real or info.contents.length < 1:
             raise SimulationError(f"ngspice has no real vector {name}")
         return [info.contents.real[index] for index in range(info.contents.length)]
+
+    def final_values(self):
+        """Last value of every node voltage of the current plot, by node name."""
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
+        values, index = {}, 0
+        while names[index]:
+            name = names[index].decode()
+            index += 1
+            if name != "time" and "#" not in name and not name.startswith("@"):
+                values[name] = self.vector(name)[-1]
+        return values
 
     def close(self):
         self.log.close()

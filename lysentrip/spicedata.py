@@ -41,3 +41,36 @@ def column(table, name):
         return table[name.lower()]
     except KeyError:
         raise DataError(f"no column {name} among {sorted(table)}") from None
+
+
+def raw_final_values(path):
+    """Last point of every node voltage in a binary raw file from ngspice's write, by node name in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise DataError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise DataError(f"{path}: the header has no variable count, point count or list") from None
+    variables = [line.split() for line in header[start:start + count]]
+    if len(variables) != count or any(len(words) < 3 for words in variables):
+        raise DataError(f"{path}: {len(variables)} variables listed under a count of {count}")
+    values = numpy.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    if points < 1 or values.size < count * points:
+        raise DataError(f"{path}: {values.size} values for {count} variables at {points} points")
+    last = values[count * (points - 1):count * points]
+    found = {}
+    for (_, name, kind, *_rest), value in zip(variables, last):
+        if kind == "voltage":
+            name = name.lower()
+            found[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = float(value)
+    if not found or not all(map(math.isfinite, found.values())):
+        raise DataError(f"{path}: no finite node voltages at the last point")
+    return found
