@@ -129,47 +129,55 @@ def bisect_edge(trial, low, high, resolution=0.01, widen=4.0, tries=3):
     return (low + high) / 2
 
 
-def extrapolated_edge(probe, first, second, target, resolution=0.01, gallops=10):
-    """Edge of a comparator from its input on one branch, then a search outward from the estimate.
+def static_edge(probe, first, second, target, resolution=0.01, rounds=6, spread=0.1):
+    """Static edge of a comparator whose input is read on one branch, confirmed by a pair resolution apart.
 
-    probe(t) returns (state, input) after a trial at t. first and second lie on the branch before the edge,
-    where the input is smooth, and the edge is estimated where the input reaches target. Trials then step
-    away from the estimate in doubling steps until the state changes, and a bisection ends within resolution.
+    probe(t) returns (on_branch, input) after a trial at t, and the trials go from first towards second and
+    the edge. The edge is where the input crosses target. A trial that left its branch lies beyond the edge,
+    and its input belongs to the other branch. The estimate comes from a line through branch trials near target,
+    and is accepted once the trials at resolution / 2 on either side fall on either side of the crossing.
     """
-    state_first, input_first = probe(first)
-    state_second, input_second = probe(second)
-    if state_first != state_second:
-        raise MeasurementError(f"the points {first:g} and {second:g} lie on different branches")
-    if input_second == input_first:
+    readings = {}
+
+    def read(t):
+        t = round(t, 6)
+        if t not in readings:
+            readings[t] = probe(t)
+        return readings[t]
+
+    for t in (first, second):
+        if not read(t)[0]:
+            raise MeasurementError(f"the trial at {t:g} is not on the branch")
+    if read(second)[1] == read(first)[1]:
         raise MeasurementError("the comparator input does not move with temperature")
-    estimate = first + (target - input_first) * (second - first) / (input_second - input_first)
-    # oriented so that beyond(t) is true on the far side of the edge, whichever way the branch runs
-    sign = 1.0 if second > first else -1.0
-    beyond = lambda t: probe(sign * t)[0] != state_first
-    near, step = sign * estimate, resolution
-    if beyond(near):
-        far = near
-        near = far - step
-        for _ in range(gallops):
-            if not beyond(near):
-                break
-            far, step = near, step * 2
-            near = far - step
-        else:
-            raise MeasurementError(f"no edge within {step:g} C before the estimate {estimate:.3f}")
-    else:
-        far = near + step
-        for _ in range(gallops):
-            if beyond(far):
-                break
-            near, step = far, step * 2
-            far = near + step
-        else:
-            raise MeasurementError(f"no edge within {step:g} C beyond the estimate {estimate:.3f}")
-    while far - near > resolution * (1 + 1e-9):
-        middle = (near + far) / 2
-        if beyond(middle):
-            far = middle
-        else:
-            near = middle
-    return sign * (near + far) / 2
+    ahead = 1.0 if second > first else -1.0
+    # the input moves towards the crossing as the trials go on
+    rising = read(second)[1] > read(first)[1]
+
+    def before(t):
+        on_branch, value = read(t)
+        return on_branch and (value < target) == rising
+
+    def line():
+        # through the trial nearest target and the nearest one at least spread from it, since two trials
+        # resolution apart differ by little more than the settling left in each
+        usable = sorted((abs(value - target), t, value) for t, (on_branch, value) in readings.items() if on_branch)
+        _, t1, x1 = usable[0]
+        apart = [(t, value) for _, t, value in usable[1:] if abs(t - t1) >= spread]
+        t2, x2 = apart[0] if apart else max(((t, value) for _, t, value in usable[1:]), key=lambda p: abs(p[0] - t1))
+        if x1 == x2:
+            raise MeasurementError("the comparator input does not move with temperature")
+        return t1 + (target - x1) * (t2 - t1) / (x2 - x1)
+
+    estimate = line()
+    for _ in range(rounds):
+        near, far = round(estimate - ahead * resolution / 2, 6), round(estimate + ahead * resolution / 2, 6)
+        near_before, far_before = before(near), before(far)
+        if near_before and not far_before:
+            return estimate
+        following = line()
+        if abs(following - estimate) < 2 * resolution and near_before == far_before:
+            # the line moves by less than the pair, so the pair steps along by one resolution
+            following = estimate + (ahead if near_before else -ahead) * resolution
+        estimate = following
+    raise MeasurementError(f"no pair {resolution:g} apart brackets the edge after {rounds} estimates")

@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -54,14 +55,19 @@ def test_vdd_trace_ending_at_exactly_1p7():
 
 
 class HysteresisComparator:
-    """HOT against the PT code: rises at rise_code, falls only below rise_code - steps."""
+    """HOT against the PT code: rises at rise_code, falls only below rise_code - steps.
+
+    Its input is read as code - rise_code + 0.5, so it reaches zero half a code below the rising code.
+    """
 
     def __init__(self, rise_code, steps, hot):
         self.rise_code, self.steps, self.hot = rise_code, steps, hot
+        self.codes = []
 
     def apply(self, code):
+        self.codes.append(code)
         self.hot = code >= (self.rise_code - self.steps if self.hot else self.rise_code)
-        return self.hot
+        return self.hot, code - self.rise_code + 0.5
 
     def trial_from_low(self, code):
         self.hot = False
@@ -72,13 +78,32 @@ class HysteresisComparator:
 def test_pt_search_against_two_step_hysteresis(start_high):
     case = json.loads((CASES / "pt_search.json").read_text())
     comparator = HysteresisComparator(case["rise_code"], case["hysteresis_steps"], start_high)
-    assert trim.first_rising_code(comparator.trial_from_low) == case["rise_code"]
+    assert trim.first_rising_code(comparator.trial_from_low, 0.0) == case["rise_code"]
 
 
 def test_pt_search_without_reset_would_read_low():
     case = json.loads((CASES / "pt_search.json").read_text())
     comparator = HysteresisComparator(case["rise_code"], case["hysteresis_steps"], True)
-    assert trim.first_rising_code(comparator.apply) < case["rise_code"]
+    # a target beyond the input keeps the steps at their largest, so the last one is bisected
+    assert trim.first_rising_code(comparator.apply, 20.0) < case["rise_code"]
+
+
+@pytest.mark.parametrize("target", [-20.0, 0.0, 20.0])
+def test_pt_search_steps_up_in_small_codes(target):
+    # a target far off the real input must not make the search jump, nor change its answer
+    case = json.loads((CASES / "pt_search.json").read_text())
+    comparator = HysteresisComparator(case["rise_code"], case["hysteresis_steps"], False)
+    assert trim.first_rising_code(comparator.trial_from_low, target, step=8) == case["rise_code"]
+    lows = [code for code in comparator.codes if code < case["rise_code"]]
+    for code in comparator.codes:
+        assert code - max(low for low in lows + [0] if low < code or code == 0) <= 8
+
+
+def test_pt_search_fails_outside_the_range():
+    with pytest.raises(trim.TrimError):
+        trim.first_rising_code(HysteresisComparator(0, 2, False).trial_from_low, 0.0)
+    with pytest.raises(trim.TrimError):
+        trim.first_rising_code(HysteresisComparator(80, 2, False).trial_from_low, 0.0)
 
 
 def test_committed_correction_on_each_side_of_27():
@@ -87,7 +112,7 @@ def test_committed_correction_on_each_side_of_27():
     rise = case["rise_code"]
     for table_temperature in case["table_temperatures"]:
         comparator = HysteresisComparator(rise, case["hysteresis_steps"], False)
-        code = trim.production_code(comparator.trial_from_low, table_temperature, step)
+        code = trim.production_code(trim.first_rising_code(comparator.trial_from_low, 0.0), table_temperature, step)
         # the code that rises at 27 C trips n27 at 27 C, and each PT step moves that trip by step
         trip = 27.0 + (code - rise) * step
         assert abs(trip - table_temperature) <= abs(step) / 2 + 1e-9
@@ -150,41 +175,72 @@ def comparator(edge_input, slope, offset, curvature=0.0, centre=125.0):
     return probe
 
 
+def branch(slope, target, centre=125.0, curvature=0.0, flips_beyond=None, calls=None):
+    """Trials on one branch of a slow comparator: the input of each, and whether it stayed on its branch,
+    which it leaves only once the input is flips_beyond past the target."""
+    def probe(temperature):
+        if calls is not None:
+            calls.append(temperature)
+        value = target + slope * (temperature - centre) + curvature * (temperature - centre) ** 2
+        past = (value - target) * (1 if slope > 0 else -1)
+        return flips_beyond is None or past < flips_beyond, value
+    return probe
+
+
 @pytest.mark.parametrize("offset", [-0.15e-3, 0.12e-3])
-def test_extrapolated_rising_edge(offset):
-    probe = comparator(0.0, 3.2e-3, offset)
+def test_static_rising_edge(offset):
     edge = 125.0 - offset / 3.2e-3
-    found = measure.extrapolated_edge(probe, 123.5, 124.5, -offset)
-    assert found == pytest.approx(edge, abs=0.01)
+    probe = branch(3.2e-3, -offset, centre=edge)
+    assert measure.static_edge(probe, 122.0, 123.5, -offset) == pytest.approx(edge, abs=0.005)
 
 
-def test_extrapolated_falling_edge_from_above():
-    probe = comparator(0.0, 3.2e-3, 0.0)
-    found = measure.extrapolated_edge(probe, 126.5, 125.6, 0.0)
-    assert found == pytest.approx(125.0, abs=0.01)
+def test_static_falling_edge_from_above():
+    probe = branch(3.2e-3, 0.0, centre=124.1)
+    assert measure.static_edge(probe, 126.5, 125.6, 0.0) == pytest.approx(124.1, abs=0.005)
 
 
-def test_extrapolation_searches_outward_when_the_estimate_is_off():
-    # a curved input puts the straight-line estimate about 0.3 C off
-    probe = comparator(0.0, 3.2e-3, 0.0, curvature=-1.0e-4)
-    edge = 125.0
-    found = measure.extrapolated_edge(probe, 121.0, 122.0, 0.0)
-    assert found == pytest.approx(edge, abs=0.01)
+def test_static_edge_refines_a_curved_input():
+    # the straight line through 121 and 122 C lands about 0.3 C off
+    probe = branch(3.2e-3, 0.0, curvature=-1.0e-4)
+    assert measure.static_edge(probe, 121.0, 122.0, 0.0) == pytest.approx(125.0, abs=0.005)
 
 
-def test_extrapolation_across_branches_fails():
-    probe = comparator(0.0, 3.2e-3, 0.0)
-    with pytest.raises(measure.MeasurementError):
-        measure.extrapolated_edge(probe, 124.0, 126.0, 0.0)
+def test_static_edge_past_trials_that_left_the_branch():
+    # trials well past the edge flip, so their input is not on the branch and is not used
+    probe = branch(3.2e-3, 0.0, curvature=-1.0e-4, flips_beyond=0.2e-3)
+    assert measure.static_edge(probe, 121.0, 122.0, 0.0) == pytest.approx(125.0, abs=0.005)
 
 
-def test_extrapolation_on_the_edge_needs_four_trials():
-    calls = []
-    inner = comparator(0.0, 3.2e-3, 0.0)
+def test_static_edge_with_unsettled_readings():
+    # every reading carries up to 10 uV of settling, a third of the input's move over 0.01 C
+    inner = branch(3.2e-3, 0.0, curvature=-1.0e-4)
 
     def probe(temperature):
-        calls.append(temperature)
-        return inner(temperature)
+        on_branch, value = inner(temperature)
+        return on_branch, value + 10e-6 * math.sin(7919.0 * temperature)
 
-    assert measure.extrapolated_edge(probe, 121.0, 122.0, 0.0) == pytest.approx(125.0, abs=0.01)
+    assert measure.static_edge(probe, 127.7, 127.0, 0.0) == pytest.approx(125.0, abs=0.01)
+    assert measure.static_edge(probe, 121.0, 122.0, 0.0) == pytest.approx(125.0, abs=0.01)
+
+
+def test_static_edge_from_either_side_of_the_crossing():
+    # the second trial may already lie past the crossing while it stays on its branch
+    assert measure.static_edge(branch(3.2e-3, 0.0), 124.0, 126.0, 0.0) == pytest.approx(125.0, abs=0.005)
+    assert measure.static_edge(branch(3.2e-3, 0.0), 126.0, 124.5, 0.0) == pytest.approx(125.0, abs=0.005)
+
+
+def test_static_edge_from_a_trial_off_the_branch_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.static_edge(branch(3.2e-3, 0.0, flips_beyond=0.2e-3), 124.0, 126.0, 0.0)
+
+
+def test_static_edge_with_a_flat_input_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.static_edge(lambda t: (True, 1e-3), 121.0, 122.0, 0.0)
+
+
+def test_static_edge_of_a_straight_input_needs_four_trials():
+    calls = []
+    probe = branch(3.2e-3, 0.0, calls=calls)
+    assert measure.static_edge(probe, 121.0, 122.0, 0.0) == pytest.approx(125.0, abs=0.005)
     assert len(calls) == 4
