@@ -1,6 +1,6 @@
 CORNER ?= tt
-TEMP ?= 27
-VDD ?= 1.8
+TEMP ?=
+VDD ?=
 PYTHON ?= python3
 
 RTL = rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
@@ -19,10 +19,10 @@ $(VVP): $(RTL)
 	iverilog -g2012 -s cal_fsm_cosim -o $@ $(RTL)
 
 sim: $(VVP)
-	$(PYTHON) -m lysentrip.trip --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+	$(PYTHON) -m lysentrip.trip --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
 cal: $(VVP)
-	$(PYTHON) -m lysentrip.cal --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+	$(PYTHON) -m lysentrip.cal --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
 table: $(VVP)
 	$(PYTHON) -m lysentrip.codetable
