@@ -138,17 +138,65 @@ Swap glitch in the core current
    leaves its 10 % band for a short time after the first swap. The core start is judged up to the first
    swap, and the 2 % settling of the RDY row up to the first code change after RDY.
 
-Cost of a temperature point
-   Every point of a DC temperature sweep of the whole front end costs a full operating point, 45 to 60 s,
-   because the sweep does not continue from the previous point. The trip bench therefore powers the
-   front end up at each trial temperature with the search's codes held, switches from a start code that
-   sets HOT to the code under test, and reads HOT and the comparator input at the end. Each edge is
-   estimated from two trials on its own branch, where the comparator input is smooth, and the search then
-   steps outward from the estimate in doubling steps from 0.01 C, so an edge costs four to eight trials
-   instead of eleven. The code table is taken from a coarse temperature grid of the core, DAC and ladder
-   with splines through the voltages. A trial with 35 us of settling still costs about 100 s, so the
-   production trim and the six edges of a corner take over an hour. The trip bench therefore runs by
-   ``make sim`` and is not part of CI, and its rows stay in the pending list.
+No operating point of the front end
+   Newton, gmin stepping and source stepping all fail on the front end with its codes held (about 11,500
+   equations), even from a nodeset of its own solution. The core with one op-amp converges with gmin
+   stepping, and the core with both op-amps and the swap does not. The PT trim ladder, an R-2R of MOS
+   stacks, makes the DAC alone take 2588 iterations against 24 without it, and the node between the two
+   off pfets of the POR latch (xcore.p1) is held only by leakage at 2.16 V, but removing either did not make
+   the whole front end converge. A ``dc temp`` sweep does not continue from the previous point, so every
+   point costs a whole operating point, and a lone DAC unit swept over five temperatures took more
+   iterations than five separate ``op`` runs. This is not fixed. The trip bench uses transient trials
+   instead.
+
+Cost of a trip trial
+   A power-up of the front end from 0 V runs at 85 to 105 Newton iterations a time point for the first
+   2 us of the ramp and takes 6 to 8 minutes. A trial therefore starts from the settled state of an earlier
+   trial, with an ``.ic`` for every node of the front end and ``tran ... uic``, in one ngspice session
+   through the shared library that reloads the deck for each trial. A 20 us trial after a step of up to
+   2 C settles the comparator input to a few microvolts and costs 5 to 8 CPU-seconds at tt, and the first
+   trial of a chain, which also changes the code and the temperature by up to 100 C, takes 60 us and 11 to
+   30 CPU-seconds. The whole trip bench at tt runs 35 to 45 trials after the power-up.
+
+Slow comparator in a transient trial
+   After RDY the comparator op-amp keeps its Miller capacitor, so it integrates its input at about 5 V/ms
+   for 1 mV. The first trip bench read HOT at the end of 20 us trials, so HOT rose 3 to 5 mV past the
+   threshold and fell as far below it. It read 5.0 C of hysteresis at the 125 C code and 2.3 C at the
+   -40 C code at tt, found the first rising PT code at 38 where the static answer is 34, and gave edges that
+   moved by 0.2 C with the path of trials. The bench now takes each edge from the comparator input on its
+   own branch, V(VPTAT) - V(VBE), against the comparator's static threshold. The threshold is the
+   comparator op-amp's input difference in the loop, read in one trial with the op-amps swapped at the
+   code's table temperature and supply. Each edge is estimated from two trials on its branch and accepted
+   once a pair of trials 0.01 C apart falls on either side of the threshold. HOT is read only to confirm
+   that a trial stayed on its branch. The circuit is unchanged, because the die temperature moves far
+   slower than the comparator. Note that the threshold is read with the op-amp's output at VG and not at
+   the threshold of the CMP buffer, and that opening the Miller capacitor after RDY would also balance the
+   half-LSB unit again, since both follow CMPM.
+
+Threshold reading and the alarm state
+   The first threshold trials kept RDY high, so HOT followed the other op-amp's decision while the
+   comparator op-amp biased the core. At the 125 C code at tt (PT 33) the reading was 0.144 mV with HOT
+   high and -0.020 mV with RDY held low, and the supply shift at tt came out at 0.301 C with HOT high
+   during the readings and 0.291 C with RDY held low. The biasing op-amp's input difference therefore moves with the alarm state at tt too,
+   as it does by more at ff_hot. RDY is now held low in a threshold trial.
+
+Edges from trials 0.01 C apart
+   A line through the two trials nearest the threshold used the confirming pair itself, whose inputs
+   differ by about 30 uV while each still carries up to 17 uV of settling on the high branch. At ss_cold
+   and ff_hot the line turned over and the search failed. The line now runs through the trial nearest the
+   threshold and the nearest one at least 0.1 C from it, and a pair that lands on one side of the threshold
+   steps along by 0.01 C when the line moves by less than that.
+
+Trials that start high
+   The power-up ends at the 27 C code and 27 C, where HOT can be left high, and a 60 us trial from that
+   state at 3 C below the 125 C edge stayed high because the input was only 0.8 mV past the falling
+   threshold. Each chain starts from the last state of the PT search with HOT low, and a branch that does
+   not start on its level is started again 8 and 12 C further away.
+
+Supply shift at ff_hot
+   The rising trip of the 125 C code moves 0.371 C from 1.7 to 1.9 V at ff_hot, 0.291 C at tt and 0.279 C
+   at ss_cold, against 0.3 C. The comparator threshold read at each supply accounts for 0.025 C of it at
+   ff_hot. This is not fixed, and the row is in the pending list.
 
 Code table between DAC codes
    A first pass measured three DAC codes and interpolated the others, which is exact only while every unit
@@ -164,8 +212,7 @@ Operating points away from room temperature
 
 Slow cascode bias after power-up
    The cascode bias VC settles slowly after a power-up, so the DAC current is still 0.17 % low 30 us after
-   the ramp and within 0.02 % only after about 50 us. The code table waits 80 us and a trip trial 35 us
-   before the code under test is applied.
+   the ramp and within 0.02 % only after about 50 us. The code table waits 80 us before it reads a point.
 
 Benches
 -------

@@ -41,28 +41,29 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - high
      - sign-magnitude code with split units, so the large carries fall at 3.2 and 6.4 mV
      - opamp_trim ``step_error_lsb`` over 16 mismatch samples (row trim_step_error)
-     - unmet: 0.5 to 3.1 LSB at the carries over mismatch samples against 0.3, listed in signoff/pending
+     - unmet: 0.5 to 3.1 LSB at the carries in single samples and 3 sigma bounds up to 9.28 LSB (ss_cold) against 0.3, listed in signoff/pending
    * - DR5
      - a PT trial after a high result is read through the hysteresis, two PT steps low
      - high
      - every trial starts from HOT low and is a rising edge, and the first rising code is kept
-     - the trip bench starts every PT trial on the 135 C code, so HOT is low when the trial code is applied;
+     - the trip bench starts every PT trial from the settled state of the highest code that left HOT low;
        tests ``test_pt_search_against_two_step_hysteresis`` from both sides and
        ``test_pt_search_without_reset_would_read_low``
-     - met in the tests; the trip bench applies the rule, but does not run in CI
+     - met in the schematic and the tests: every PT trial of the trip bench starts with HOT low, first rising
+       code 34, 33 and 35 at tt, ss_cold and ff_hot
    * - DR6
      - trimming the 27 C code to 27.0 C and not to its table temperature shifts every code by up to 0.85 C
      - high
      - the committed correction is applied after the search (with the sign of DR14)
      - trip ``error_125_c`` (row trip_125) at every corner; the model is not built yet
-     - not measured: the trip bench takes over an hour at each corner, so it runs by ``make sim`` and not in CI; listed in signoff/pending
+     - met in the schematic: error_125_c -0.39, 0.05 and -0.75 C at tt, ss_cold and ff_hot; the model is not built yet
    * - DR7
      - a part calibrated at -40 C and heated to the 125 C code keeps 0.71 of its threshold offset
      - medium
      - threshold part of the untrimmed offset at most 0.6 mV, power-up temperature drawn in the model
      - opamp_trim ``untrimmed_offset_mv`` (total only, row untrimmed_offset); ``make sim TEMP=-40`` powers up
        again at -40 C with PT held; the threshold part and the model are not built yet
-     - unmet for the total: 3 sigma of about 4 mV over 16 samples at tt against 3 mV; the threshold part and the model are not built yet
+     - unmet for the total: 3 sigma bounds of 16 samples up to 3.54, 3.94 and 3.64 mV at tt, ss_cold and ff_hot against 3 mV; the threshold part and the model are not built yet
    * - DR8
      - leakage of about 31 dumped units at ff_hot moves V_PTAT by 0.2%, which the 27 C trim can't take out
      - medium
@@ -73,10 +74,10 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - one supply per trip run, so the supply shift could not be measured
      - high
      - the trip bench trims at 1.8 V and finds the 125 C code's trip at 1.7 and 1.9 V in one loaded circuit
-       through alterparam, each edge bracketed by trials 0.01 C apart
+       (the supply is a parameter of the trial deck), each edge bracketed by trials 0.01 C apart
      - trip ``supply_shift_125_c`` (row supply_shift); tests ``test_supply_shift_in_both_orders`` and
        ``test_missing_supply_run_fails``
-     - not measured: the trip bench takes over an hour at each corner, so it runs by ``make sim`` and not in CI; listed in signoff/pending; both tests pass
+     - unmet at ff_hot: supply_shift_125_c 0.291, 0.279 and 0.371 C at tt, ss_cold and ff_hot against 0.3, listed in signoff/pending; both tests pass
    * - DR10
      - at ss_cold VDD ends at exactly 1.7 V, so a crossing finds nothing
      - high
@@ -111,7 +112,7 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
        round((T(n27) - 27 C) / step)
      - test ``test_committed_correction_on_each_side_of_27`` with T(n27) on both sides of 27 C, checking the trip
        of n27 itself
-     - met in the tests; the trip bench applies the subtracted correction, but does not run in CI
+     - met in the tests; the trip bench applies the subtracted correction at every corner in CI
    * - DR15
      - no bench measures the offset drift with codes held, the largest term of the trip error
      - high
@@ -124,4 +125,4 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - medium
      - the -40 C code is judged on both edges against its table temperature
      - trip prints ``error_m40_c`` for the rising and the falling edge, and row trip_m40 judges both
-     - not measured: the trip bench takes over an hour at each corner, so it runs by ``make sim`` and not in CI; listed in signoff/pending
+     - met in the schematic: error_m40_c from -0.41 to -0.04 C at tt, -1.09 to -0.72 C at ss_cold and 0.19 to 0.56 C at ff_hot

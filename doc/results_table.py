@@ -1,4 +1,5 @@
-"""Prints the README's table of results from the figures of a sign-off run (spec/values.csv)."""
+"""Prints the README's table of results from a sign-off run: its own table (spec/table.md) for the worst
+figure and the status of each row, and its values (spec/values.csv) for the spread at each corner."""
 
 import argparse
 import csv
@@ -8,73 +9,60 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CONFIGS = (ROOT / "signoff" / "lysen_trip.limits.toml", ROOT / "signoff" / "lysen_trip.toml")
 
 
-def limits(path):
-    rows = {}
-    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
-        rows[row["name"]] = row
-    return rows
-
-
-def judged(row, value):
-    low, high = row.get("min"), row.get("max")
-    return (low is None or value >= low) and (high is None or value <= high)
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    return f"at most {row['max']:g}{unit}" if "max" in row else f"at least {row['min']:g}{unit}"
-
-
-def table(values_path, limits_path, run):
-    rows = limits(limits_path)
+def rows():
     found = {}
-    with open(values_path, newline="") as handle:
+    for path in CONFIGS:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            found[row["about"]] = row["name"]
+    return found
+
+
+def signoff_table(path):
+    """Worst figure, its place and the status of each row, keyed by the row's name."""
+    names = rows()
+    table = {}
+    for line in Path(path).read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise ValueError(f"{path}: cannot read the line {line!r}")
+        about, limit, worst, unit, where, _, _, status = cells
+        if about not in names:
+            raise ValueError(f"{path}: no row is about {about!r}")
+        table[names[about]] = {"limit": f"{limit} {unit}".strip(), "worst": f"{worst} {unit}".strip() if worst else "",
+                               "where": where, "status": status}
+    return table
+
+
+def spreads(path):
+    values = {}
+    with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
-            found.setdefault((record["row"], corner), []).append((float(record["value"]), record["netlist"]))
-    lines = [f"Figures of {run}, from the schematic: the worst value at each corner over every condition and "
-             "sample, or for a row judged on 3 sigma the worse end of the mean plus or minus 3 sigma (sample "
-             "standard deviation, as computed here). Not run means that no bench printed the figure.",
-             "", "| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    for name, row in rows.items():
-        cells = []
-        for corner in CORNERS:
-            if row.get("corners") and corner not in row["corners"]:
-                cells.append("")
-                continue
-            values = found.get((name, corner))
-            if not values:
-                cells.append("not run")
-                continue
-            if row.get("statistic") == "3sigma" and len(values) > 1:
-                numbers = [value for value, _ in values]
-                mean = sum(numbers) / len(numbers)
-                sigma = (sum((value - mean) ** 2 for value in numbers) / (len(numbers) - 1)) ** 0.5
-                bounds = (mean - 3 * sigma, mean + 3 * sigma)
-                worst = max(bounds, key=lambda value: (not judged(row, value), abs(value)))
-                cells.append(f"{worst:.4g} (3 sigma) {'met' if judged(row, worst) else 'unmet'}")
-                continue
-            worst = max(values, key=lambda item: (not judged(row, item[0]), abs(item[0])))[0]
-            cells.append(f"{worst:.4g} {'met' if judged(row, worst) else 'unmet'}")
-        stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {name}{stretch} | {limit_text(row)} | " + " | ".join(cells) + " |")
-    return "\n".join(lines)
+            corner = record["where"].split()[0].rstrip(",")
+            values.setdefault((record["row"], corner), []).append(float(record["value"]))
+    return values
+
+
+def spread_text(numbers):
+    if not numbers:
+        return ""
+    low, high = min(numbers), max(numbers)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", help="spec/values.csv of the run")
-    parser.add_argument("--run", required=True, help="words that name the run")
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "lysen_trip.limits.toml"))
-    parser.add_argument("--own", default=str(ROOT / "signoff" / "lysen_trip.toml"))
+    parser.add_argument("run", help="folder of the run's spec results (build/signoff/lysen_trip/spec)")
     args = parser.parse_args()
-    print(table(args.values, args.limits, args.run))
-    print()
-    print(table(args.values, args.own, args.run).split("\n", 2)[2])
+    table = signoff_table(Path(args.run) / "table.md")
+    values = spreads(Path(args.run) / "values.csv")
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Worst | Where | Sign-off |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
+    for name, row in table.items():
+        cells = [spread_text(values.get((name, corner), [])) for corner in CORNERS]
+        print(f"| {name} | {row['limit']} | " + " | ".join(cells) + f" | {row['worst']} | {row['where']} | {row['status']} |")
     return 0
 
 

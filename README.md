@@ -23,43 +23,51 @@ polarity of their own output, one biasing the PTAT core while the other is searc
 
 ## Results
 
-Figures of the sign-off run that .ci/run made on a clean clone of commit 58e9adc on 2026-12-24, from the schematic: the worst value at each corner over every condition and sample, or for a row judged on 3 sigma the worse end of the mean plus or minus 3 sigma (sample standard deviation, as computed here). Not run means that no bench printed the figure.
+Figures of the sign-off run that .ci/run made on a clean clone of commit f77ce2c on 2026-12-24, all from the
+schematic. The columns tt, ss_cold and ff_hot give the least and the greatest value that the benches
+printed at each corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch
+samples they are the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where
+and Sign-off are copied from sign-off's own table of that run (`doc/results_table.py` lays the two out).
+The run ended SIGNOFF OPEN: every row that missed is listed in `signoff/pending`, and the rows of the model,
+the logic bench and the flow are not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt | at most 0 | 0 met |  |  |
-| function | at most 0 | 0 met | 0 met | 0 met |
-| residual_offset | -0.15 to 0.15 mV | 0.006037 met | -0.006342 met | 0.08383 met |
-| residual_offset_mismatch | -0.15 to 0.15 mV | -1.113 unmet | -15.04 unmet | 1.77 unmet |
-| rdy_time | at most 400 us | 264.1 met | 264 met | 264.1 met |
-| supply_current | at most 20 uA | 14.37 met |  |  |
-| core_start | at most 100 us | 8.312 met | 11.32 met | 7.086 met |
-| loop_phase_margin | at least 60 deg | 68.63 met | 74.96 met | 89.65 met |
-| loop_gain_margin | at least 10 dB | 17.17 met | 13.07 met | 49.83 met |
-| trip_125 | -2 to 2 C | not run | not run | not run |
-| trip_m40 | -2.5 to 2.5 C | not run | not run | not run |
-| supply_shift | -0.3 to 0.3 C | not run | not run | not run |
-| hysteresis_125 | 0.5 to 2 C | not run | not run | not run |
-| trip_error_model | -1.5 to 1.5 C | not run | not run | not run |
-| trip_error_model_cold | -2 to 2 C | not run | not run | not run |
-| trip_error_stretch (stretch) | -0.75 to 0.75 C | not run | not run | not run |
-| model_agreement | -0.5 to 0.5 C | not run | not run | not run |
-| logic_bench | at most 0 | not run |  |  |
-| logic_reset | at most 0 | not run |  |  |
-| flow_setup_slack | at least 0 ns | not run |  |  |
-| flow_hold_slack | at least 0 ns | not run |  |  |
-| flow_violations | at most 0 | not run |  |  |
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
+|---|---|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 |  |  | 0 | tt ramp_us=1 | met on the schematic |
+| function | at most 0 | 0 | 0 | 0 | 0 | tt ramp_us=1 | met on the schematic |
+| residual_offset | at least -0.15, at most 0.15 mV | -0.003254 to 0.006037 | -0.006342 to 0.003937 | 0.07781 to 0.08383 | 0.083828 mV | ff_hot ramp_us=1 | met on the schematic |
+| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -1.113 to 0.6754 | -15.04 to 0.5146 | -1.033 to 1.77 | -15.039 mV | ss_cold sample 15 | missed on the schematic |
+| rdy_time | at most 400 us | 240.6 to 264.1 | 245 to 264 | 235.5 to 264.1 | 264.12 us | ff_hot ramp_us=1 | met on the schematic |
+| supply_current | at most 20 uA | 14.37 |  |  | 14.373 uA | tt ramp_us=1 | met on the schematic |
+| core_start | at most 100 us | 0 to 8.312 | 0.7727 to 11.32 | 0 to 7.086 | 11.323 us | ss_cold ramp_us=1 | met on the schematic |
+| loop_phase_margin | at least 60 deg | 68.63 | 74.96 | 89.65 | 68.629 deg | tt | met on the schematic |
+| loop_gain_margin | at least 10 dB | 17.17 | 13.07 | 49.83 | 13.072 dB | ss_cold | met on the schematic |
+| trip_125 | at least -2, at most 2 C | -0.388 | 0.0496 | -0.7525 | -0.7525 C | ff_hot | met on the schematic |
+| trip_m40 | at least -2.5, at most 2.5 C | -0.4134 to -0.0399 | -1.087 to -0.7183 | 0.1879 to 0.5641 | -1.0873 C | ss_cold | met on the schematic |
+| supply_shift | at least -0.3, at most 0.3 C | 0.291 | 0.2785 | 0.3708 | 0.3708 C | ff_hot | missed on the schematic |
+| hysteresis_125 | at least 0.5, at most 2 C | 1.081 | 1.111 | 1.072 | 1.0718 C | ff_hot | met on the schematic |
+| trip_error_model | at least -1.5, at most 1.5 C |  |  |  |  |  | not measured |
+| trip_error_model_cold | at least -2, at most 2 C |  |  |  |  |  | not measured |
+| trip_error_stretch | at least -0.75, at most 0.75 C |  |  |  |  |  | not measured (stretch) |
+| model_agreement | at least -0.5, at most 0.5 C |  |  |  |  |  | not measured |
+| logic_bench | at most 0 |  |  |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  |  |  | not measured |
+| flow_setup_slack | at least 0 ns |  |  |  |  |  | not measured |
+| flow_hold_slack | at least 0 ns |  |  |  |  |  | not measured |
+| flow_violations | at most 0 |  |  |  |  |  | not measured |
+| untrimmed_offset | at least -3, at most 3 mV | -3.522 to 3.54 | -3.817 to 3.944 | -3.643 to 3.044 | 3.9441 mV | ss_cold, 3sigma of 16 samples | missed on the schematic |
+| trim_step_error | at least -0.3, at most 0.3 LSB | -5.703 to 5.583 | -7.842 to 9.28 | -4.698 to 4.637 | 9.2803 LSB | ss_cold, 3sigma of 16 samples | missed on the schematic |
+| decision | at least 1 | 1 | 1 | 1 | 1 | tt | met on the schematic |
+| dac_leakage | at least -0.02, at most 0.02 % | 0.001536 | 0.001962 | 0.006602 | 0.0066016 % | ff_hot | met on the schematic |
+| por_edges | at least 1, at most 1 | 1 | 1 | 1 | 1 | tt ramp_us=1 | met on the schematic |
+| centred_residual | at least -0.6, at most 0.6 LSB | -0.3567 to 0.4612 | -0.3724 to 0.5024 | -0.3014 to 0.4731 | 0.50236 LSB | ss_cold | met on the schematic |
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| untrimmed_offset | -3 to 3 mV | not run | not run | not run |
-| trim_step_error | -0.3 to 0.3 LSB | not run | not run | not run |
-| decision | at least 1 | 1 met | 1 met | 1 met |
-| dac_leakage | -0.02 to 0.02 % | 0.001536 met | 0.001962 met | 0.006602 met |
-| por_edges | 1 to 1 | 1 met | 1 met | 1 met |
-| centred_residual | -0.6 to 0.6 LSB | 0.4612 met | 0.5024 met | 0.4731 met |
-
-In that run the rows untrimmed_offset and trim_step_error, which are judged on 3 sigma over 16 samples, were failed and are open in `signoff/pending`. The run's values file has no per-sample figures for them, so the table shows them as not run. The run printed SIGNOFF FAIL only because a redundant pending row for the stretch row was still listed. That row has been removed since, and the run was not repeated. The trip rows have no figure because the trip bench runs only by `make sim`.
+The trip rows come from the trip bench, which finds each edge from the comparator input on its own branch
+against the comparator op-amp's threshold read in the loop at the same temperature and supply (see the
+design notes, *Slow comparator in a transient trial*). The whole run took 24.7 minutes of wall time on 8 cores and 191 CPU-minutes. By bench, from the times of
+their run folders, which read a little high while the machine is loaded, opamp_trim took about 82
+CPU-minutes, switch 49, opamp_cal 20, loop 11 and thdac 1. The trip bench takes 11 to 13 CPU-minutes a
+corner in `make sim` and `signoff sim` runs, about 33 for the three corners.
 
 ## Pins
 
@@ -82,6 +90,7 @@ at tt and is written by `make table` from block simulations.
 | `circuits/` | one SPICE subcircuit a block (ptat_core, opamp, swap, thdac, ladder, outbuf), the front end `lysen_trip_afe.spice` and the top `lysen_trip.spice` with the search in d_cosim |
 | `rtl/cal_fsm.sv` | the calibration search |
 | `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac |
+| `lysentrip/trip.py` | the trip bench, a command bench of the sign-off configuration |
 | `lysentrip/` | trip measurement, production trim, code table generator, switch figures |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -96,11 +105,14 @@ python3 -m pip install numpy scipy pytest matplotlib
 make rtl
 ```
 
-`make sim` (CORNER, TEMP and VDD, default tt, 27 and 1.8) calibrates the whole switch after a supply
-ramp, trims PT at 27 C and 1.8 V, and then finds both trip points of the 125 C and -40 C codes from each
-alarm state. It takes over an hour at one corner, so CI does not run it and the trip rows stay in
-`signoff/pending`. `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and
-both residual offsets. The test command, which CI runs, is
+`make sim` (CORNER, TEMP and VDD, by default tt, no second power-up and the corner's supply) powers the
+whole switch up on a supply ramp at 27 C and 1.8 V, calibrates it, trims PT at 27 C and 1.8 V, and then
+finds both trip points of the 125 C and -40 C codes from each alarm state at the corner's supply, and the
+rising trip of the 125 C code at 1.7 and 1.9 V. With TEMP set, the switch is powered up and calibrated
+again at TEMP with PT held before the trips are found. It is the trip bench of the sign-off configuration
+and takes about 8 minutes of wall time and 11 CPU-minutes at tt on three workers.
+`make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and both residual
+offsets. The test command, which CI runs, is
 
 ```
 make test
