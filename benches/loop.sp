@@ -4,7 +4,7 @@ vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 10
 
 xcore vbe vr vg vc porn vdd 0 ptat_core
-xbias binp vbe out 0 0 0 0 0 0 0 0 0 vg vc vdd 0 opamp
+xbias binp vbe out vdd 0 0 0 0 0 0 vdd 0 vg vc vdd 0 opamp $ trim code 129, where the search leaves it at every corner without mismatch
 
 * Middlebrook double injection at the op-amp output
 vinj gate out dc 0 ac 0
@@ -31,14 +31,32 @@ cw_vptat vptat 0 40f
 cw_ith ith 0 30f
 cw_ifoot ifoot 0 30f
 
+* die temperature as a node, for the check of the operating point
+btemp die 0 v=temper
+
 .control
 set num_threads=1
 op
+
+* the operating point must be the switch's: core started at its PTAT drop, VR held near VBE, POR_N high
+* In the switch the core drop is 54.4 mV at 27 C and PTAT with HOT low, and 3.6% lower with HOT high at ff_hot.
 let core_mv = 1000*(v(vr)-v(xcore.e8))
+let expected_mv = 54.4*(v(die) + 273.15)/300.15
+let vr_vbe_mv = 1000*(v(vr)-v(vbe))
+let porn = v(porn)
 let sense = v(xcore.sense)
-echo "core drop across r_bias (mV): $&core_mv, start-up sense (V): $&sense"
-if (core_mv < 30) | (sense > 0.3)
-  echo "error: the core did not start in the operating point"
+echo "core drop across r_bias (mV): $&core_mv against $&expected_mv, vr - vbe (mV): $&vr_vbe_mv, por_n (V): $&porn, start-up sense (V): $&sense"
+print core_mv expected_mv vr_vbe_mv porn
+if (abs(core_mv/expected_mv - 1) > 0.05) | (sense > 0.3)
+  echo "error: the core is not at its operating point"
+  quit 1
+end
+if abs(vr_vbe_mv) > 13
+  echo "error: VR is not held at VBE within the trim range"
+  quit 1
+end
+if porn < 0.5*v(vdd)
+  echo "error: POR_N is low in the operating point"
   quit 1
 end
 

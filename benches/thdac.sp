@@ -16,6 +16,7 @@ bvc vc 0 i=1u*(temper+273.15)/300.15
 xref_bias vc vc vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode leaves about 0.4 V across the unit source
 cvg vg 0 120f
 cvc vc 0 120f
+btemp die 0 v=temper
 
 * DAC and ladder, with an ammeter on the threshold current
 xdac vg vc th8 th7 th6 th5 th4 pt5 pt4 pt3 pt2 pt1 pt0 hys ith_dac ifoot vdd 0 thdac
@@ -85,6 +86,21 @@ let leakage = leakage + @m.xdac.xifoot_pt0.msky130_fd_pr__pfet_01v8[id] - @m.xda
 let leakage_pct = 100*leakage/ith
 set leakage_pct = $&leakage_pct
 
+* base DAC current against the core unit, whose PTAT current bvg forces, from 27 C to 125 C and to -40 C
+set corner_temp = $&v(die)
+foreach temperature 27 125 -40
+  option temp=$temperature
+  op
+  let ratio = i(vith)/(1e-6*(v(die) + 273.15)/300.15)
+  set ratio_$temperature = $&ratio
+end
+option temp=$corner_temp
+op
+let ratio_drift_hot = 100*($ratio_125/$ratio_27 - 1)
+let ratio_drift_cold = 100*($ratio_-40/$ratio_27 - 1)
+set ratio_drift_hot = $&ratio_drift_hot
+set ratio_drift_cold = $&ratio_drift_cold
+
 * trim step at PT 32 to 33
 alter vpt5 dc = $high
 op
@@ -103,6 +119,7 @@ end
 op
 let ith = i(vith)
 set ith_max = $&ith
+
 
 * TH 256, then 511 with the hysteresis unit and every trim bit on
 foreach source vth7 vth6 vth5 vth4
@@ -123,7 +140,7 @@ op
 set vptat_max = $&v(vptat)
 
 * every figure must exist and be in range
-let valid = $?leakage_pct * $?ith_min * $?ith_max * $?vptat_min * $?vptat_mid * $?vptat_max * $?pt_step_mv * $?idd
+let valid = $?ratio_drift_hot * $?ratio_drift_cold * $?leakage_pct * $?ith_min * $?ith_max * $?vptat_min * $?vptat_mid * $?vptat_max * $?pt_step_mv * $?idd
 if valid = 1
   if $ith_min lt 0.3e-6
     let valid = 0
@@ -157,5 +174,7 @@ echo "vptat_mid_v = $vptat_mid"
 echo "vptat_max_v = $vptat_max"
 echo "pt_step_mv = $pt_step_mv"
 echo "idd_ua = $&idd_ua"
+echo "ratio_drift_pct = $ratio_drift_hot"
+echo "ratio_drift_pct = $ratio_drift_cold"
 .endc
 .end

@@ -72,6 +72,26 @@ def figures(table, ramp_us, vdd):
         if not inside.any() or numpy.any((hot[inside] > vdd / 2) != expected):
             errors.append(f"HOT not {'high' if expected else 'low'} at the end of {name}")
     results["function_errors"] = len(errors)
+
+    # core current in each held phase, and its shift between the alarm states
+    held = [window_mean(time, core, t_phase + index * HOLD - WINDOW, t_phase + index * HOLD)
+            for index in range(len(PHASES))]
+    low = [value for value, (_, high) in zip(held, PHASES) if not high]
+    high = [value for value, (_, high) in zip(held, PHASES) if high]
+    reference = sum(low) / len(low)
+    results["core_shift_pct"] = max(abs(value / reference - 1) for value in low + high) * 100
+
+    # settling after each code change: the core within 1% of its held value, and HOT at its last edge
+    settles = []
+    for index in range(1, len(PHASES)):
+        change, end = t_phase + (index - 1) * HOLD, t_phase + index * HOLD
+        phase = (time >= change) & (time <= end - 1e-6)
+        core_settle = measure.settle_after(time[phase], core[phase], held[index], 0.01, change)
+        levels = hot[phase] > vdd / 2
+        flips = numpy.flatnonzero(levels[1:] != levels[:-1])
+        hot_settle = time[phase][flips[-1] + 1] - change if flips.size else 0.0
+        settles.append(max(core_settle, hot_settle))
+    results["code_settle_us"] = max(settles) * 1e6
     results["por_edges"] = measure.rising_edges(time, column("v(xdut.xafe.porn)"), vdd)
     return results, errors
 

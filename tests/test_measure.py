@@ -52,6 +52,16 @@ def test_vdd_trace_ending_at_exactly_1p7():
     assert results["idd_ua"] == pytest.approx(12.0)
     assert results["function_errors"] == 0
     assert results["por_edges"] == 1
+    assert results["core_shift_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert results["code_settle_us"] == pytest.approx(0.0, abs=0.6)
+
+
+def test_core_shift_and_settling_after_a_code_change():
+    # 4% lower while HOT is high, 2 us to move, so within 1% after 2 us ln(0.04 / 0.96 / 0.01)
+    results, errors = switch.figures(spicedata.read_table(CASES / "switch_core_shift.dat"), ramp_us=1, vdd=1.8)
+    assert errors == []
+    assert results["core_shift_pct"] == pytest.approx(4.0, abs=0.01)
+    assert results["code_settle_us"] == pytest.approx(2.85, abs=0.5)
 
 
 class HysteresisComparator:

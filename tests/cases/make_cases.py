@@ -25,8 +25,9 @@ def sweep(start, stop, points, centre):
     return [(t, step(t, centre, 0.003)) for t in temperatures]
 
 
-def switch_trace(name, ramp_us, vdd, rdy_at_us):
-    """A switch transient with known edges: core current settling with a 10 us time constant from 5 us."""
+def switch_trace(name, ramp_us, vdd, rdy_at_us, shift=0.0, tau=2e-6, hot_delay=0.0):
+    """A switch transient with known edges: core current settling with a 10 us time constant from 5 us,
+    lower by shift while HOT is high, moving with tau after each code change, and HOT hot_delay late."""
     t0 = ramp_us * 1e-6 * 1.7 / vdd
     t_phase = t0 + 420e-6
     rows, time = [], 0.0
@@ -37,7 +38,11 @@ def switch_trace(name, ramp_us, vdd, rdy_at_us):
         rdy = VDD if rdy_at_us is not None and time >= t0 + rdy_at_us * 1e-6 else 0.0
         offset = 0.05e-3 if time < 265e-6 else -0.07e-3
         phase = int((time - t_phase) // 50e-6) if time >= t_phase else -1
-        hot = VDD if phase in (0, 2) else 0.0
+        since = time - t_phase - phase * 50e-6
+        level = lambda index: 1.0 - shift if index in (0, 2) else 1.0
+        core *= level(phase) + (level(phase - 1) - level(phase)) * math.exp(-since / tau) if phase >= 0 else 1.0
+        high = phase in (0, 2) if since >= hot_delay else phase - 1 in (0, 2)
+        hot = VDD if high else 0.0
         porn = VDD if time >= 30e-6 else 0.0
         vbe = 0.68
         rows.append((time, supply, rdy, hot, vbe - offset, vbe, vbe - offset - core, porn, seat, -12e-6))
@@ -62,6 +67,7 @@ def main():
          "table_temperatures": [27.2, 26.8, 27.4, 26.62]}, indent=1) + "\n")
     switch_trace("switch_ss_cold.dat", 1, 1.7, 300)
     switch_trace("switch_no_rdy.dat", 1, 1.7, None)
+    switch_trace("switch_core_shift.dat", 1, 1.8, 300, shift=0.04, hot_delay=1e-6)
 
 
 if __name__ == "__main__":
