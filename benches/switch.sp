@@ -9,6 +9,7 @@ lysen-trip switch: supply ramp, calibration, alarm with the clock stopped
 .include ../tables/codes.spice
 .include ../circuits/lysen_trip_afe.spice
 .include ../circuits/lysen_trip.spice
+.include code_steps.spice
 
 * supply ramp through the source resistance
 vsupply vdd_s 0 pwl(0 0 {ramp_us*1e-6} {vdd})
@@ -23,24 +24,8 @@ chot hot 0 50f
 crdy rdy 0 50f
 
 * threshold: the 135 C code, then the largest code, the 135 C code and the -50 C code
-vth0 th0_s 0 pwl(0 {vdd*(floor(code_135/1)-2*floor(code_135/2))} {t_phase} {vdd*(floor(code_135/1)-2*floor(code_135/2))} {t_phase+20n} {vdd*(floor(511/1)-2*floor(511/2))} {t_phase+t_hold} {vdd*(floor(511/1)-2*floor(511/2))} {t_phase+t_hold+20n} {vdd*(floor(code_135/1)-2*floor(code_135/2))} {t_phase+2*t_hold} {vdd*(floor(code_135/1)-2*floor(code_135/2))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/1)-2*floor(code_m50/2))})
-rth0 th0_s th0 1k
-vth1 th1_s 0 pwl(0 {vdd*(floor(code_135/2)-2*floor(code_135/4))} {t_phase} {vdd*(floor(code_135/2)-2*floor(code_135/4))} {t_phase+20n} {vdd*(floor(511/2)-2*floor(511/4))} {t_phase+t_hold} {vdd*(floor(511/2)-2*floor(511/4))} {t_phase+t_hold+20n} {vdd*(floor(code_135/2)-2*floor(code_135/4))} {t_phase+2*t_hold} {vdd*(floor(code_135/2)-2*floor(code_135/4))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/2)-2*floor(code_m50/4))})
-rth1 th1_s th1 1k
-vth2 th2_s 0 pwl(0 {vdd*(floor(code_135/4)-2*floor(code_135/8))} {t_phase} {vdd*(floor(code_135/4)-2*floor(code_135/8))} {t_phase+20n} {vdd*(floor(511/4)-2*floor(511/8))} {t_phase+t_hold} {vdd*(floor(511/4)-2*floor(511/8))} {t_phase+t_hold+20n} {vdd*(floor(code_135/4)-2*floor(code_135/8))} {t_phase+2*t_hold} {vdd*(floor(code_135/4)-2*floor(code_135/8))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/4)-2*floor(code_m50/8))})
-rth2 th2_s th2 1k
-vth3 th3_s 0 pwl(0 {vdd*(floor(code_135/8)-2*floor(code_135/16))} {t_phase} {vdd*(floor(code_135/8)-2*floor(code_135/16))} {t_phase+20n} {vdd*(floor(511/8)-2*floor(511/16))} {t_phase+t_hold} {vdd*(floor(511/8)-2*floor(511/16))} {t_phase+t_hold+20n} {vdd*(floor(code_135/8)-2*floor(code_135/16))} {t_phase+2*t_hold} {vdd*(floor(code_135/8)-2*floor(code_135/16))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/8)-2*floor(code_m50/16))})
-rth3 th3_s th3 1k
-vth4 th4_s 0 pwl(0 {vdd*(floor(code_135/16)-2*floor(code_135/32))} {t_phase} {vdd*(floor(code_135/16)-2*floor(code_135/32))} {t_phase+20n} {vdd*(floor(511/16)-2*floor(511/32))} {t_phase+t_hold} {vdd*(floor(511/16)-2*floor(511/32))} {t_phase+t_hold+20n} {vdd*(floor(code_135/16)-2*floor(code_135/32))} {t_phase+2*t_hold} {vdd*(floor(code_135/16)-2*floor(code_135/32))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/16)-2*floor(code_m50/32))})
-rth4 th4_s th4 1k
-vth5 th5_s 0 pwl(0 {vdd*(floor(code_135/32)-2*floor(code_135/64))} {t_phase} {vdd*(floor(code_135/32)-2*floor(code_135/64))} {t_phase+20n} {vdd*(floor(511/32)-2*floor(511/64))} {t_phase+t_hold} {vdd*(floor(511/32)-2*floor(511/64))} {t_phase+t_hold+20n} {vdd*(floor(code_135/32)-2*floor(code_135/64))} {t_phase+2*t_hold} {vdd*(floor(code_135/32)-2*floor(code_135/64))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/32)-2*floor(code_m50/64))})
-rth5 th5_s th5 1k
-vth6 th6_s 0 pwl(0 {vdd*(floor(code_135/64)-2*floor(code_135/128))} {t_phase} {vdd*(floor(code_135/64)-2*floor(code_135/128))} {t_phase+20n} {vdd*(floor(511/64)-2*floor(511/128))} {t_phase+t_hold} {vdd*(floor(511/64)-2*floor(511/128))} {t_phase+t_hold+20n} {vdd*(floor(code_135/64)-2*floor(code_135/128))} {t_phase+2*t_hold} {vdd*(floor(code_135/64)-2*floor(code_135/128))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/64)-2*floor(code_m50/128))})
-rth6 th6_s th6 1k
-vth7 th7_s 0 pwl(0 {vdd*(floor(code_135/128)-2*floor(code_135/256))} {t_phase} {vdd*(floor(code_135/128)-2*floor(code_135/256))} {t_phase+20n} {vdd*(floor(511/128)-2*floor(511/256))} {t_phase+t_hold} {vdd*(floor(511/128)-2*floor(511/256))} {t_phase+t_hold+20n} {vdd*(floor(code_135/128)-2*floor(code_135/256))} {t_phase+2*t_hold} {vdd*(floor(code_135/128)-2*floor(code_135/256))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/128)-2*floor(code_m50/256))})
-rth7 th7_s th7 1k
-vth8 th8_s 0 pwl(0 {vdd*(floor(code_135/256)-2*floor(code_135/512))} {t_phase} {vdd*(floor(code_135/256)-2*floor(code_135/512))} {t_phase+20n} {vdd*(floor(511/256)-2*floor(511/512))} {t_phase+t_hold} {vdd*(floor(511/256)-2*floor(511/512))} {t_phase+t_hold+20n} {vdd*(floor(code_135/256)-2*floor(code_135/512))} {t_phase+2*t_hold} {vdd*(floor(code_135/256)-2*floor(code_135/512))} {t_phase+2*t_hold+20n} {vdd*(floor(code_m50/256)-2*floor(code_m50/512))})
-rth8 th8_s th8 1k
+xcode th8 th7 th6 th5 th4 th3 th2 th1 th0 code_steps first={code_135} second=511 third={code_135} fourth={code_m50}
++ t1={t_phase} t2={t_phase+t_hold} t3={t_phase+2*t_hold} high={vdd}
 
 * nominal PT code
 vpt0 pt0_s 0 {vdd*0}
