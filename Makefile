@@ -8,7 +8,7 @@ VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table test pytest signoff clean
+.PHONY: all rtl sim cal table crossings test pytest signoff clean
 
 all: rtl
 
@@ -26,6 +26,9 @@ cal: $(VVP)
 
 table: $(VVP)
 	$(PYTHON) -m lysentrip.codetable
+
+crossings:
+	$(PYTHON) -m lysentrip.crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests
