@@ -8,7 +8,7 @@ VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table test pytest signoff clean
+.PHONY: all rtl sim cal table test pytest signoff layout clean
 
 all: rtl
 
@@ -26,6 +26,26 @@ cal: $(VVP)
 
 table: $(VVP)
 	$(PYTHON) -m lysentrip.codetable
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT = build/layout
+
+# netgen reads a trailing '$ comment' as more tokens, so the schematic is
+# copied without them; shorted dummies are dropped before the compare
+layout:
+	mkdir -p $(LAYOUT)
+	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/opamp.tcl > $(LAYOUT)/draw.log 2>&1
+	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/check.tcl > $(LAYOUT)/check.log 2>&1
+	grep "^total" $(LAYOUT)/drc.txt
+	printf '.include %s\n' $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $(LAYOUT)/schematic.spice
+	sed 's/ \$$ .*//' circuits/opamp.spice >> $(LAYOUT)/schematic.spice
+	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' $(LAYOUT)/opamp_lvs.spice > $(LAYOUT)/opamp_lvs_active.spice
+	cd $(LAYOUT) && netgen -batch lvs "opamp_lvs_active.spice opamp" "schematic.spice opamp" \
+		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.txt > netgen.log 2>&1
+	tail -n 3 $(LAYOUT)/lvs.txt
+	grep -q "^total 0$$" $(LAYOUT)/drc.txt
+	grep -q "^Final result: Circuits match uniquely" $(LAYOUT)/lvs.txt
+
 
 pytest:
 	$(PYTHON) -m pytest -q tests

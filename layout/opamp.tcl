@@ -1,0 +1,419 @@
+set build $::env(LAYOUT_BUILD)
+snap internal
+load opamp_draw -force
+
+proc i {v} {return [expr {int(round($v / 0.005))}]}
+
+proc r {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc sq {layer x y half} {r $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]}
+
+# via1 and via2 with their pads
+proc via1 {x y} {sq metal1 $x $y 0.16; sq metal2 $x $y 0.16; sq m2c $x $y 0.13}
+proc via2 {x y {long y}} {
+    set dx [expr {$long eq "x" ? 0.3 : 0.2}]
+    set dy [expr {$long eq "y" ? 0.3 : 0.2}]
+    r metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    sq metal3 $x $y 0.2
+    sq m3c $x $y 0.16
+}
+
+# the kit's generators draw at the origin, so each distinct device is drawn
+# once into its own cell and placed by its origin
+proc place {type params x y} {
+    set name [string map {. p} "${type}_[join [dict values $params] _]"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -force
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $params]
+        load opamp_draw
+    }
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell $name child 0 0 parent [i $x] [i $y]
+}
+
+proc draw {type w l nf x y topc} {
+    place $type [dict create w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}]] $x $y
+}
+
+proc cell {name x y} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell sky130_fd_sc_hd__$name child 0 0 parent [i $x] [i $y]
+}
+
+# channel stubs: each net gets one metal3 track below the cells, every
+# terminal drops to it on its own metal2 column
+set stubs {}
+proc stub {net x y} {lappend ::stubs [list $net $x $y]}
+
+# input array
+
+set pitch_row 2.9
+set finger 2.29
+set bus0 67.5
+set buspitch 0.9
+
+set unitA {25 INP FIRST plain}
+set unitB {25 INN MIRROR plain}
+set dummyrow {0 {} {} dummy}
+set rows [list [list $dummyrow $dummyrow]]
+for {set k 0} {$k < 17} {incr k} {lappend rows [list $unitA $unitB]}
+set trim {{6 16} {6 16} {5 16} {4 8} {3 4} {2 2} {1 1}}
+foreach t $trim {
+    lassign $t bit n
+    lappend rows [list [list $n g${bit}1 d${bit}1 plain] [list $n g${bit}2 d${bit}2 plain]]
+}
+lappend rows {{1 g01 d01 plain} {1 g02 d02 plain}}
+lappend rows {{2 gh2 dh2 series} {2 gh1 dh1 series}}
+foreach t [lreverse $trim] {
+    lassign $t bit n
+    lappend rows [list [list $n g${bit}2 d${bit}2 plain] [list $n g${bit}1 d${bit}1 plain]]
+}
+for {set k 0} {$k < 17} {incr k} {lappend rows [list $unitB $unitA]}
+lappend rows [list $dummyrow $dummyrow]
+
+set arraynets {tail INP FIRST INN MIRROR}
+foreach bit {0 1 2 3 4 5 6 h} {
+    foreach half {1 2} {lappend arraynets g$bit$half d$bit$half}
+}
+proc bus {net} {return [expr {$::bus0 + [lsearch $::arraynets $net] * $::buspitch}]}
+
+set nrows [llength $rows]
+set ybottom 6.0
+set ytop [expr {$ybottom + ($nrows - 1) * $pitch_row}]
+
+proc halfrow {s cy half} {
+    lassign $half n gate drain kind
+    set ua 3.98
+    set ud [expr {$ua + $n * $::finger + 0.29 + 0.8}]
+    if {$kind eq "dummy"} {set ud $ua}
+    set ndummy [expr {26 - $n}]
+
+    # dummies, every terminal on tail
+    foreach {u0 nf} [list 0.6 1 $ud $ndummy] {
+        set width [expr {$nf * $::finger + 0.29}]
+        draw pfet_01v8_lvt 0.42 2 $nf [expr {$s * ($u0 + $width / 2)}] $cy 1
+        r metal1 [expr {$s * ($u0 + 0.03)}] [expr {$cy - 0.39}] [expr {$s * ($u0 + $width - 0.03)}] [expr {$cy + 0.465}]
+        set uc [expr {$u0 + 0.145}]
+        via1 [expr {$s * $uc}] [expr {$cy - 0.18}]
+        r metal2 [expr {$s * ($uc - 0.13)}] [expr {$cy - 0.3}] [expr {$s * ($uc + 0.13)}] [expr {$cy - 1.4}]
+    }
+
+    # source strap to the tail bus
+    r metal2 [expr {$s * 0.6}] [expr {$cy - 1.55}] [expr {$s * ([bus tail] + 0.2)}] [expr {$cy - 1.25}]
+    via2 [expr {$s * [bus tail]}] [expr {$cy - 1.4}] x
+    if {$kind eq "dummy"} return
+
+    # active fingers
+    set width [expr {$n * $::finger + 0.29}]
+    draw pfet_01v8_lvt 0.42 2 $n [expr {$s * ($ua + $width / 2)}] $cy 1
+    r metal1 [expr {$s * ($ua + 0.31)}] [expr {$cy + 0.235}] [expr {$s * ($ua + $width - 0.31)}] [expr {$cy + 0.465}]
+    set ug [expr {$ua + 1.29}]
+    r metal1 [expr {$s * ($ug - 0.16)}] [expr {$cy + 0.235}] [expr {$s * ($ug + 0.16)}] [expr {$cy + 0.72}]
+    via1 [expr {$s * $ug}] [expr {$cy + 0.56}]
+    r metal2 [expr {$s * ($ug - 0.16)}] [expr {$cy + 0.4}] [expr {$s * ($ug + 0.16)}] [expr {$cy + 1.1}]
+    r metal2 [expr {$s * ($ug - 0.16)}] [expr {$cy + 0.8}] [expr {$s * ([bus $gate] + 0.2)}] [expr {$cy + 1.1}]
+    via2 [expr {$s * [bus $gate]}] [expr {$cy + 0.95}] x
+
+    set first_drain ""
+    for {set j 0} {$j <= $n} {incr j} {
+        set uc [expr {$ua + 0.145 + $j * $::finger}]
+        if {$kind eq "series" && $j == 1} continue
+        set is_drain [expr {$kind eq "series" ? $j == 2 : $j % 2 == 1}]
+        if {$is_drain} {
+            if {$first_drain eq ""} {set first_drain $uc}
+            r metal1 [expr {$s * ($uc - 0.115)}] [expr {$cy - 0.39}] [expr {$s * ($uc + 0.115)}] [expr {$cy - 0.8}]
+        } else {
+            r metal1 [expr {$s * ($uc - 0.16)}] [expr {$cy - 0.39}] [expr {$s * ($uc + 0.16)}] [expr {$cy + 0.03}]
+            via1 [expr {$s * $uc}] [expr {$cy - 0.18}]
+            r metal2 [expr {$s * ($uc - 0.13)}] [expr {$cy - 0.3}] [expr {$s * ($uc + 0.13)}] [expr {$cy - 1.4}]
+        }
+    }
+
+    # drain strap to its bus
+    r metal1 [expr {$s * ($first_drain - 0.115)}] [expr {$cy - 0.95}] [expr {$s * ([bus $drain] + 0.2)}] [expr {$cy - 0.65}]
+    via1 [expr {$s * [bus $drain]}] [expr {$cy - 0.8}]
+    via2 [expr {$s * [bus $drain]}] [expr {$cy - 0.8}] x
+}
+
+set row 0
+foreach pair $rows {
+    set cy [expr {$ytop - $row * $pitch_row}]
+    halfrow -1 $cy [lindex $pair 0]
+    halfrow 1 $cy [lindex $pair 1]
+
+    # well taps between rows keep every finger within the latch-up distance
+    if {$row < $nrows - 1} {
+        r nsubdiff -66.1 [expr {$cy - 1.9}] 66.1 [expr {$cy - 1.6}]
+        r locali -66.1 [expr {$cy - 1.9}] 66.1 [expr {$cy - 1.6}]
+        for {set xt -64.0} {$xt < 64.5} {set xt [expr {$xt + 4.0}]} {
+            sq nsc $xt [expr {$cy - 1.75}] 0.085
+        }
+    }
+
+    # tap ring contacts on the source strap
+    foreach s {-1 1} {
+        set x [expr {$s * 65.8}]
+        sq nsc $x [expr {$cy - 1.4}] 0.085
+        sq mcon $x [expr {$cy - 1.4}] 0.085
+        via1 $x [expr {$cy - 1.4}]
+    }
+    incr row
+}
+
+# tap ring, well and buses
+set ringtop [expr {$ytop + 1.8}]
+set ringbottom [expr {$ybottom - 2.4}]
+foreach s {-1 1} {
+    r nsubdiff [expr {$s * 65.5}] $ringbottom [expr {$s * 66.1}] $ringtop
+    r locali [expr {$s * 65.5}] $ringbottom [expr {$s * 66.1}] $ringtop
+}
+foreach y [list $ringbottom $ringtop] {
+    r nsubdiff -66.1 [expr {$y - 0.3}] 66.1 [expr {$y + 0.3}]
+    r locali -66.1 [expr {$y - 0.3}] 66.1 [expr {$y + 0.3}]
+}
+r nwell -66.6 [expr {$ringbottom - 0.8}] 66.6 [expr {$ringtop + 0.8}]
+
+set busbottom [expr {$ringbottom - 1.5}]
+foreach net $arraynets {
+    foreach s {-1 1} {
+        set x [expr {$s * [bus $net]}]
+        r metal3 [expr {$x - 0.2}] $busbottom [expr {$x + 0.2}] [expr {$ytop + 1.2}]
+        via2 $x $busbottom
+        stub $net $x $busbottom
+    }
+}
+
+# other devices, in rows above the channel with the gate below the diffusion
+
+set x 106.0
+set ydiff 4.0
+
+proc device {type w l nf gate drain source} {
+    set pitch [expr {$l + 0.29}]
+    set width [expr {$nf * $pitch + 0.29}]
+    set x0 [expr {$::x + 1.0}]
+    set dc [expr {[string match p* $type] ? 0.18 : 0.155}]
+    set gp [expr {[string match p* $type] ? 0.435 : 0.39}]
+    set gq [expr {[string match p* $type] ? 0.205 : 0.16}]
+    set bottom $::ydiff
+    set top [expr {$bottom + $w}]
+    draw $type $w $l $nf [expr {$x0 + $width / 2.0}] [expr {$bottom + $w / 2.0 - $dc}] 0
+
+    # gate
+    set xg [expr {$x0 + 0.29 + $l / 2.0}]
+    if {$nf > 1} {
+        r metal1 [expr {$x0 + 0.31}] [expr {$bottom - $gp}] [expr {$x0 + $width - 0.31}] [expr {$bottom - $gq}]
+    }
+    r metal1 [expr {$xg - 0.16}] [expr {$bottom - $gp - 0.35}] [expr {$xg + 0.16}] [expr {$bottom - $gq}]
+    via1 $xg [expr {$bottom - $gp - 0.19}]
+    stub $gate $xg [expr {$bottom - $gp - 0.19}]
+
+    # drain and source straps above
+    set last_drain 0
+    for {set j 0} {$j <= $nf} {incr j} {
+        set xc [expr {$x0 + 0.145 + $j * $pitch}]
+        if {$j % 2} {
+            r metal1 [expr {$xc - 0.115}] $bottom [expr {$xc + 0.115}] [expr {$top + 0.6}]
+            set last_drain $xc
+        } else {
+            r metal1 [expr {$xc - 0.16}] $bottom [expr {$xc + 0.16}] $top
+            via1 $xc [expr {$top - 0.18}]
+            r metal2 [expr {$xc - 0.13}] [expr {$top - 0.3}] [expr {$xc + 0.13}] [expr {$top + 1.2}]
+        }
+    }
+    set xd [expr {$x0 - 0.8}]
+    r metal1 [expr {$xd - 0.16}] [expr {$top + 0.3}] [expr {$last_drain + 0.115}] [expr {$top + 0.6}]
+    via1 $xd [expr {$top + 0.45}]
+    stub $drain $xd [expr {$top + 0.45}]
+    set xs [expr {$x0 + $width + 0.8}]
+    r metal2 [expr {$x0 + 0.015}] [expr {$top + 0.9}] [expr {$xs + 0.16}] [expr {$top + 1.2}]
+    stub $source $xs [expr {$top + 1.2}]
+
+    set ::x [expr {$xs + 1.0}]
+}
+
+proc tapstrip {kind net x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
+    r $diff $x1 $y $x2 [expr {$y + 0.5}]
+    r locali $x1 $y $x2 [expr {$y + 0.5}]
+    for {set xc [expr {$x1 + 0.5}]} {$xc < $x2 - 0.3} {set xc [expr {$xc + 2.0}]} {
+        sq $cont $xc [expr {$y + 0.25}] 0.085
+    }
+    sq mcon [expr {$x1 + 0.5}] [expr {$y + 0.25}] 0.085
+    r metal1 [expr {$x1 + 0.34}] [expr {$y + 0.09}] [expr {$x1 + 0.66}] [expr {$y + 0.41}]
+    via1 [expr {$x1 + 0.5}] [expr {$y + 0.25}]
+    stub $net [expr {$x1 + 0.5}] [expr {$y + 0.25}]
+}
+
+set units {01 02 11 12 21 22 31 32 41 42 51 52 61 62 h1 h2}
+
+# pfets in one well
+set pstart $x
+set x [expr {$x + 2.5}]
+device pfet_01v8 1 4 2 VG tail VDD
+device pfet_01v8 1 4 1 VG source VDD
+device pfet_01v8 4 2 1 VC OUT source
+device pfet_01v8 0.42 16 1 VG rep1s VDD
+device pfet_01v8 0.42 1 1 VC CLAMP rep1s
+device pfet_01v8 0.42 16 1 VGREP VGREP VDD
+device pfet_01v8 0.42 16 1 VG rep3s VDD
+device pfet_01v8 0.42 1 1 VC CASN rep3s
+device pfet_01v8 0.42 0.15 1 CMPM plate2 OUT
+device pfet_01v8 0.42 0.15 1 CMPMB plate2 VGREP
+foreach u $units {
+    device pfet_01v8 0.42 0.15 1 sb$u g$u INP
+    device pfet_01v8 0.42 0.15 1 sa$u g$u INN
+}
+r nwell [expr {$pstart + 0.5}] [expr {$ydiff - 1.6}] $x [expr {$ydiff + 7.6}]
+tapstrip n VDD [expr {$pstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 6.6}]
+
+# trim select cells
+set x [expr {$x + 3.0}]
+set cellstart $x
+set cells {}
+lappend cells {inv_1 TRIM7 SIGNB} {inv_1 CMPM CMPMB}
+foreach bit {0 1 2 3 4 5 6 h} {
+    set in [expr {$bit eq "h" ? "CMPMB" : "TRIM$bit"}]
+    lappend cells [list nand2_1 $in SIGNB sa${bit}1] [list inv_1 sa${bit}1 sb${bit}1]
+    lappend cells [list nand2_1 $in TRIM7 sb${bit}2] [list inv_1 sb${bit}2 sa${bit}2]
+}
+set ycell [expr {$ydiff + 0.24}]
+set count 0
+foreach c $cells {
+    if {$count % 8 == 0} {
+        cell tapvpwrvgnd_1 $x $ycell
+        set x [expr {$x + 0.46}]
+    }
+    incr count
+    lassign $c name a b y
+    cell $name $x $ycell
+    if {$name eq "inv_1"} {
+        set pins [list 0.445 $a 0.905 $b]
+        set width 1.38
+    } else {
+        set pins [list 0.225 $b 0.685 $y 1.145 $a]
+        set width 1.38
+    }
+    foreach {px net} $pins {
+        set yp [expr {$ycell + 1.19}]
+        sq mcon [expr {$x + $px}] $yp 0.085
+        via1 [expr {$x + $px}] $yp
+        stub $net [expr {$x + $px}] $yp
+    }
+    set x [expr {$x + $width}]
+}
+cell tapvpwrvgnd_1 $x $ycell
+set x [expr {$x + 0.46}]
+r metal1 [expr {$cellstart - 1.0}] [expr {$ycell + 2.48}] $cellstart [expr {$ycell + 2.96}]
+via1 [expr {$cellstart - 0.8}] [expr {$ycell + 2.72}]
+stub VDD [expr {$cellstart - 0.8}] [expr {$ycell + 2.72}]
+r metal1 $x [expr {$ycell - 0.24}] [expr {$x + 1.0}] [expr {$ycell + 0.24}]
+via1 [expr {$x + 0.8}] $ycell
+stub VSS [expr {$x + 0.8}] $ycell
+set x [expr {$x + 3.0}]
+
+# nfets on the substrate
+set nstart $x
+set x [expr {$x + 2.5}]
+device nfet_01v8 2.5 0.5 32 MIRROR MIRROR VSS
+device nfet_01v8 2.5 0.5 31 MIRROR FIRST VSS
+device nfet_01v8 2.5 0.5 1 FIRST FIRST VSS
+device nfet_01v8 2.5 0.5 1 CLAMP VDD FIRST
+device nfet_01v8 2.5 0.5 1 CLAMP VDD MIRROR
+device nfet_01v8 2.5 0.5 32 FIRST drive VSS
+device nfet_01v8 10 4 1 CASN OUT drive
+device nfet_01v8 2.5 0.5 32 CLAMP CLAMP BALANCE
+device nfet_01v8 2.5 0.5 4 BALANCE BALANCE VSS
+device nfet_01v8 2.5 0.5 4 BALANCE VGREP VSS
+device nfet_01v8 0.42 8 1 CASN CASN VSS
+device nfet_01v8 0.42 0.15 1 CMPMB plate1 zero0
+device nfet_01v8 0.42 0.15 1 CMPM plate1 BALANCE
+device nfet_01v8 0.42 0.15 1 CMPMB plate2 OUT
+device nfet_01v8 0.42 0.15 1 CMPM plate2 VGREP
+foreach u $units {
+    device nfet_01v8 0.42 0.15 1 sa$u g$u INP
+    device nfet_01v8 0.42 0.15 1 sb$u g$u INN
+    device nfet_01v8 0.42 0.15 1 sa$u d$u FIRST
+    device nfet_01v8 0.42 0.15 1 sb$u d$u MIRROR
+}
+tapstrip p VSS [expr {$nstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 11.6}]
+
+# nulling resistor, four segments in series
+set x [expr {$x + 2.0}]
+set yres [expr {$ydiff + 21.3}]
+foreach {top bottom} {FIRST zero3 zero3 zero2 zero2 zero1 zero1 zero0} {
+    place res_high_po_0p35 [dict create l 37.5 guard 0] $x $yres
+    via1 $x [expr {$yres - 20.5}]
+    stub $bottom $x [expr {$yres - 20.5}]
+    via1 $x [expr {$yres + 20.5}]
+    r metal2 [expr {$x - 0.13}] [expr {$yres + 20.37}] [expr {$x + 1.03}] [expr {$yres + 20.63}]
+    stub $top [expr {$x + 0.9}] [expr {$yres + 20.63}]
+    set x [expr {$x + 3.0}]
+}
+
+# miller capacitor, top plate on plate1
+set x [expr {$x + 27.0}]
+set ycap [expr {$ydiff + 31.0}]
+place cap_mim_m3_1 [dict create w 50 l 50] $x $ycap
+set ylink [expr {$ycap - 28.0}]
+r metal4 [expr {$x - 11.0}] [expr {$ylink - 0.5}] [expr {$x - 9.0}] [expr {$ycap - 22.0}]
+sq metal3 [expr {$x - 10.0}] $ylink 0.4
+sq via3 [expr {$x - 10.0}] $ylink 0.2
+via2 [expr {$x - 10.0}] $ylink
+stub plate1 [expr {$x - 10.0}] $ylink
+r metal3 [expr {$x + 9.0}] $ylink [expr {$x + 11.0}] [expr {$ycap - 24.0}]
+via2 [expr {$x + 10.0}] $ylink
+stub plate2 [expr {$x + 10.0}] $ylink
+set x [expr {$x + 30.0}]
+
+# channel
+set nets {}
+foreach s $stubs {
+    set net [lindex $s 0]
+    if {[lsearch $nets $net] < 0} {lappend nets $net}
+}
+set ports {INP INN OUT TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPM VG VC VDD VSS}
+foreach p $ports {
+    if {[lsearch $nets $p] < 0} {lappend nets $p}
+}
+set k 0
+set labels {}
+foreach net $nets {
+    set yt [expr {-0.8 * ($k + 1)}]
+    set xs {}
+    foreach s $stubs {
+        lassign $s n xp yp
+        if {$n ne $net} continue
+        lappend xs $xp
+        r metal2 [expr {$xp - 0.1}] $yt [expr {$xp + 0.1}] $yp
+        via2 $xp $yt
+    }
+    set x1 [expr {min(-102.0, [tcl::mathfunc::min {*}$xs]) - 0.2}]
+    if {[lsearch $ports $net] < 0} {set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]}
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    r metal3 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+    if {[lsearch $ports $net] >= 0} {
+        lappend labels [list $net $x1 $yt]
+    }
+    incr k
+}
+
+# ports go on after flattening, which would keep a cell with ports whole
+flatten -nosubcircuit opamp
+load opamp
+foreach l $labels {
+    lassign $l net x1 yt
+    box values [i $x1] [i [expr {$yt - 0.15}]] [i [expr {$x1 + 0.3}]] [i [expr {$yt + 0.15}]]
+    label $net c metal3
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+cd $build
+save opamp
+gds write opamp.gds
+
+quit -noprompt
