@@ -30,13 +30,16 @@ table: $(VVP)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
 
+# parallel fingers stay merged in the simulated netlist, with mult beside m
+# as in the schematic, so that a merged group keeps the mismatch of its area
 # netgen reads a trailing '$ comment' as more tokens, so the schematic is
-# copied without them; shorted dummies are dropped before the compare
+# copied without them, and shorted dummies are dropped before the compare
 layout:
 	mkdir -p $(LAYOUT)
 	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/opamp.tcl > $(LAYOUT)/draw.log 2>&1
 	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/check.tcl > $(LAYOUT)/check.log 2>&1
 	grep "^total" $(LAYOUT)/drc.txt
+	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' $(LAYOUT)/opamp_merged.spice > $(LAYOUT)/opamp_pex.spice
 	printf '.include %s\n' $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $(LAYOUT)/schematic.spice
 	sed 's/ \$$ .*//' circuits/opamp.spice >> $(LAYOUT)/schematic.spice
 	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' $(LAYOUT)/opamp_lvs.spice > $(LAYOUT)/opamp_lvs_active.spice

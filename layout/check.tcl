@@ -7,9 +7,11 @@ extract all
 ext2spice lvs
 ext2spice -o opamp_lvs.spice
 ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge conservative
-ext2spice -o opamp_pex.spice
+ext2spice -o opamp_merged.spice
 
 # design rules
 drc style drc(full)
