@@ -45,10 +45,10 @@ layout:
 	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' $(LAYOUT)/opamp_lvs.spice > $(LAYOUT)/opamp_lvs_active.spice
 	cd $(LAYOUT) && netgen -batch lvs "opamp_lvs_active.spice opamp" "schematic.spice opamp" \
 		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.txt > netgen.log 2>&1
-	tail -n 3 $(LAYOUT)/lvs.txt
+	grep "^Final result" $(LAYOUT)/lvs.txt
 	grep -q "^total 0$$" $(LAYOUT)/drc.txt
 	grep -q "^Final result: Circuits match uniquely" $(LAYOUT)/lvs.txt
-
+	$${PYTHON_EXE:-python3} layout/png.py $(LAYOUT)/opamp.gds $(LAYOUT)/opamp_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
