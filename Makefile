@@ -36,6 +36,7 @@ LAYOUT = build/layout
 # copied without them, and shorted dummies are dropped before the compare
 layout:
 	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/opamp* $(LAYOUT)/drc.txt $(LAYOUT)/lvs.txt
 	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/opamp.tcl > $(LAYOUT)/draw.log 2>&1
 	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/check.tcl > $(LAYOUT)/check.log 2>&1
 	grep "^total" $(LAYOUT)/drc.txt

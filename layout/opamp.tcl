@@ -1,6 +1,7 @@
 set build $::env(LAYOUT_BUILD)
 snap internal
 load opamp_draw -force
+set edit opamp_draw
 
 proc i {v} {return [expr {int(round($v / 0.005))}]}
 
@@ -29,7 +30,7 @@ proc place {type params x y} {
         load $name -force
         box values 0 0 0 0
         sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $params]
-        load opamp_draw
+        load $::edit
     }
     box values [i $x] [i $y] [i $x] [i $y]
     getcell $name child 0 0 parent [i $x] [i $y]
@@ -44,10 +45,11 @@ proc cell {name x y} {
     getcell sky130_fd_sc_hd__$name child 0 0 parent [i $x] [i $y]
 }
 
-# channel stubs: each net gets one metal3 track below the cells, every
-# terminal drops to it on its own metal2 column
+# channel stubs: each net gets one metal3 track in the channel of its row,
+# and every terminal reaches it on its own metal2 column
 set stubs {}
-proc stub {net x y} {lappend ::stubs [list $net $x $y]}
+set channel upper
+proc stub {net x y} {lappend ::stubs [list $::channel $net $x $y]}
 
 # input array
 
@@ -317,9 +319,23 @@ via1 [expr {$x + 0.8}] $ycell
 stub VSS [expr {$x + 0.8}] $ycell
 set x [expr {$x + 3.0}]
 
+# the lower row is drawn upright in its own cell and placed upside down
+# under the second channel
+set xupper $x
+load opamp_lower -force
+set edit opamp_lower
+set channel lower
+set x -100.0
+
 # nfets on the substrate
 set nstart $x
 set x [expr {$x + 2.5}]
+foreach u $units {
+    device nfet_01v8 0.42 0.15 1 sa$u g$u INP
+    device nfet_01v8 0.42 0.15 1 sb$u g$u INN
+    device nfet_01v8 0.42 0.15 1 sa$u d$u FIRST
+    device nfet_01v8 0.42 0.15 1 sb$u d$u MIRROR
+}
 device nfet_01v8 2.5 0.5 32 MIRROR MIRROR VSS
 device nfet_01v8 2.5 0.5 31 MIRROR FIRST VSS
 device nfet_01v8 2.5 0.5 1 FIRST FIRST VSS
@@ -335,12 +351,6 @@ device nfet_01v8 0.42 0.15 1 CMPMB plate1 zero0
 device nfet_01v8 0.42 0.15 1 CMPM plate1 BALANCE
 device nfet_01v8 0.42 0.15 1 CMPMB plate2 OUT
 device nfet_01v8 0.42 0.15 1 CMPM plate2 VGREP
-foreach u $units {
-    device nfet_01v8 0.42 0.15 1 sa$u g$u INP
-    device nfet_01v8 0.42 0.15 1 sb$u g$u INN
-    device nfet_01v8 0.42 0.15 1 sa$u d$u FIRST
-    device nfet_01v8 0.42 0.15 1 sb$u d$u MIRROR
-}
 tapstrip p VSS [expr {$nstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 11.6}]
 
 # nulling resistor, four segments in series
@@ -371,36 +381,67 @@ via2 [expr {$x + 10.0}] $ylink
 stub plate2 [expr {$x + 10.0}] $ylink
 set x [expr {$x + 30.0}]
 
-# channel
-set nets {}
-foreach s $stubs {
-    set net [lindex $s 0]
-    if {[lsearch $nets $net] < 0} {lappend nets $net}
-}
+# channels, upper then lower, with a riser for each net in both
+load opamp_draw
+set edit opamp_draw
 set ports {INP INN OUT TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPM VG VC VDD VSS}
-foreach p $ports {
-    if {[lsearch $nets $p] < 0} {lappend nets $p}
-}
-set k 0
-set labels {}
-foreach net $nets {
-    set yt [expr {-0.8 * ($k + 1)}]
-    set xs {}
+foreach side {upper lower} {
+    set nets($side) {}
     foreach s $stubs {
-        lassign $s n xp yp
-        if {$n ne $net} continue
-        lappend xs $xp
-        r metal2 [expr {$xp - 0.1}] $yt [expr {$xp + 0.1}] $yp
-        via2 $xp $yt
+        lassign $s r net
+        if {$r eq $side && [lsearch $nets($side) $net] < 0} {lappend nets($side) $net}
     }
-    set x1 [expr {min(-102.0, [tcl::mathfunc::min {*}$xs]) - 0.2}]
-    if {[lsearch $ports $net] < 0} {set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]}
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-    r metal3 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
-    if {[lsearch $ports $net] >= 0} {
-        lappend labels [list $net $x1 $yt]
+}
+set ylower [expr {-0.8 * ([llength $nets(upper)] + [llength $nets(lower)]) - 3.0}]
+box values 0 [i $ylower] 0 [i $ylower]
+getcell opamp_lower v child 0 0 parent 0 [i $ylower]
+
+set xriser -104.0
+set labels {}
+foreach side {upper lower} {
+    set k 0
+    foreach net $nets($side) {
+        if {$side eq "upper"} {
+            set yt [expr {-0.8 * ($k + 1)}]
+        } else {
+            set yt [expr {$ylower + 0.8 * ($k + 1)}]
+        }
+        set track($side,$net) $yt
+        set xs {}
+        foreach s $stubs {
+            lassign $s r n xp yp
+            if {$r ne $side || $n ne $net} continue
+            if {$r eq "lower"} {set yp [expr {$ylower - $yp}]}
+            lappend xs $xp
+            r metal2 [expr {$xp - 0.1}] $yt [expr {$xp + 0.1}] $yp
+            via2 $xp $yt
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {$side eq "upper" && [lsearch $ports $net] >= 0} {
+            set x1 [expr {min($x1, -102.2)}]
+            lappend labels [list $net $x1 $yt]
+        }
+        if {$side eq "upper" && [lsearch $nets(lower) $net] >= 0} {
+            set xr [expr {$xriser - 0.8 * [llength [array names riser]]}]
+            set riser($net) $xr
+            set x1 [expr {min($x1, $xr - 0.2)}]
+        }
+        if {$side eq "lower" && [info exists riser($net)]} {
+            set x1 [expr {min($x1, $riser($net) - 0.2)}]
+        }
+        r metal3 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+        incr k
     }
-    incr k
+}
+foreach net [array names riser] {
+    set xr $riser($net)
+    r metal2 [expr {$xr - 0.1}] $track(lower,$net) [expr {$xr + 0.1}] $track(upper,$net)
+    via2 $xr $track(upper,$net)
+    via2 $xr $track(lower,$net)
+}
+foreach p $ports {
+    if {[lsearch $nets(upper) $p] < 0} {error "port $p has no track in the upper channel"}
 }
 
 # ports go on after flattening, which would keep a cell with ports whole

@@ -12,4 +12,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1600, 420)
+box = view.active_cellview().cell.dbbox()
+width = 1400
+view.save_image(png, width, int(width * box.height() / box.width()))
