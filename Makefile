@@ -30,10 +30,11 @@ table: $(VVP)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
 
-# parallel fingers stay merged in the simulated netlist, with mult beside m
-# as in the schematic, so that a merged group keeps the mismatch of its area
-# netgen reads a trailing '$ comment' as more tokens, so the schematic is
-# copied without them, and shorted dummies are dropped before the compare
+# parallel fingers stay one device each in the simulated netlist, with mult
+# beside m as in the schematic so that a group keeps the mismatch of its area
+# netgen merges parallel devices by the kit's setup once the shorted dummies
+# are dropped, and reads the schematic without its trailing '$ comments',
+# which it would take for nodes
 layout:
 	mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/opamp* $(LAYOUT)/drc.txt $(LAYOUT)/lvs.txt

@@ -189,7 +189,7 @@ foreach net $arraynets {
     }
 }
 
-# other devices, in rows above the channel with the gate below the diffusion
+# other devices, in rows with the gate towards the channel
 
 set x 106.0
 set ydiff 4.0
@@ -321,7 +321,6 @@ set x [expr {$x + 3.0}]
 
 # the lower row is drawn upright in its own cell and placed upside down
 # under the second channel
-set xupper $x
 load opamp_lower -force
 set edit opamp_lower
 set channel lower
@@ -388,8 +387,8 @@ set ports {INP INN OUT TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPM VG V
 foreach side {upper lower} {
     set nets($side) {}
     foreach s $stubs {
-        lassign $s r net
-        if {$r eq $side && [lsearch $nets($side) $net] < 0} {lappend nets($side) $net}
+        lassign $s where net
+        if {$where eq $side && [lsearch $nets($side) $net] < 0} {lappend nets($side) $net}
     }
 }
 set ylower [expr {-0.8 * ([llength $nets(upper)] + [llength $nets(lower)]) - 3.0}]
@@ -409,9 +408,9 @@ foreach side {upper lower} {
         set track($side,$net) $yt
         set xs {}
         foreach s $stubs {
-            lassign $s r n xp yp
-            if {$r ne $side || $n ne $net} continue
-            if {$r eq "lower"} {set yp [expr {$ylower - $yp}]}
+            lassign $s where name xp yp
+            if {$where ne $side || $name ne $net} continue
+            if {$where eq "lower"} {set yp [expr {$ylower - $yp}]}
             lappend xs $xp
             r metal2 [expr {$xp - 0.1}] $yt [expr {$xp + 0.1}] $yp
             via2 $xp $yt
