@@ -68,7 +68,7 @@ foreach t $trim {
     lassign $t bit n
     lappend rows [list [list $n g${bit}1 d${bit}1 plain] [list $n g${bit}2 d${bit}2 plain]]
 }
-lappend rows {{1 g01 d01 plain} {1 g02 d02 plain}}
+lappend rows {{1 g01 d01 centre} {1 g02 d02 centre}}
 lappend rows {{2 gh2 dh2 series} {2 gh1 dh1 series}}
 foreach t [lreverse $trim] {
     lassign $t bit n
@@ -89,13 +89,23 @@ set ytop [expr {$ybottom + ($nrows - 1) * $pitch_row}]
 
 proc halfrow {s cy half} {
     lassign $half n gate drain kind
+
+    # the halves of the two smallest units can't be split, so they sit at
+    # the centre with no dummy between them
     set ua 3.98
+    set ndummy [expr {26 - $n}]
+    set dummies {0.6 1}
+    if {$kind in {centre series}} {
+        set ua 0.6
+        incr ndummy
+        set dummies {}
+    }
     set ud [expr {$ua + $n * $::finger + 0.29 + 0.8}]
     if {$kind eq "dummy"} {set ud $ua}
-    set ndummy [expr {26 - $n}]
+    lappend dummies $ud $ndummy
 
     # dummies, every terminal on tail
-    foreach {u0 nf} [list 0.6 1 $ud $ndummy] {
+    foreach {u0 nf} $dummies {
         set width [expr {$nf * $::finger + 0.29}]
         draw pfet_01v8_lvt 0.42 2 $nf [expr {$s * ($u0 + $width / 2)}] $cy 1
         r metal1 [expr {$s * ($u0 + 0.03)}] [expr {$cy - 0.39}] [expr {$s * ($u0 + $width - 0.03)}] [expr {$cy + 0.465}]
