@@ -21,7 +21,7 @@ ebuffer follow 0 emitter 0 1
 vhalf half 0 {vdd/2}
 eservo servo follow half OUT 0.1
 vtrip level servo dc 0
-vstep drive level dc 0 pwl(0 12.8m 20u 12.8m 20.001u -0.03m 40u -0.03m 40.001u -12.8m 60u -12.8m 60.001u 0.03m 80u 0.03m)
+vstep drive level dc 0 pwl(0 12.8m 1n -0.03m)
 rinp drive INP 1k
 
 * trim code from one swept level, signed code = (1 - 2 TRIM7) magnitude
@@ -60,45 +60,79 @@ cinp INP 0 20f
 set num_threads=1
 let supply = @vsupply[dc]
 let half_level = supply/2
+save INP INN OUT VG vopamp#branch
 
-* offset against every signed code, servo closed
-op
-let current = -i(vopamp)*1e6
-set opamp_current = "$&current"
-* sweep outward from code zero, so that each sweep starts on the servo's own solution
-dc vcode 0 127 1
-let upper = -(v(INP) - v(INN))*1000
-dc vcode 0 -127 -1
-let lower = -(v(INP) - v(INN))*1000
-if length(dc1.upper) < 128 or length(lower) < 128
-  echo "error: code sweep incomplete"
-  quit 1
+* figures stay in the constants plot, because every analysis opens a plot of its own
+let offset = vector(255)*0
+let measured = vector(255)*0
+let current = 0
+let vg_level = 0
+let target = 0
+let falling = -1
+let rising = -1
+let before_fall = 0
+let after_fall = 0
+let before_rise = 0
+let after_rise = 0
+
+* A DC sweep across the codes fell back to gmin stepping at about one point in four, so each code
+* is an operating point of its own with the servo closed, and only the codes that a figure reads are solved.
+foreach signed 0 127 -127
+  alter vcode dc = $signed
+  op
+  let const.offset[127 + $signed] = -(v(INP) - v(INN))*1000
+  let const.measured[127 + $signed] = 1
+  if $signed = 0
+    let const.current = -i(vopamp)*1e6
+    let const.vg_level = v(VG)
+  end
+  setplot const
+  destroy all
 end
-let offset = vector(255)
-let index = 0
-while index < 128
-  let offset[127 + index] = dc1.upper[index]
-  let offset[127 - index] = lower[index]
-  let index = index + 1
+let untrimmed = offset[127]
+let mean_step = (offset[254] - offset[0])/254
+let step = abs(mean_step)
+
+* every code below 3.2 mV, then both sides of the carries at 3.2 and 6.4 mV
+let reach = 1
+while reach*step < 3.2
+  foreach side 1 -1
+    let target = $side*reach
+    alter vcode dc = $&target
+    op
+    let const.offset[127 + const.target] = -(v(INP) - v(INN))*1000
+    let const.measured[127 + const.target] = 1
+    setplot const
+    destroy all
+  end
+  let reach = reach + 1
+end
+foreach signed 31 32 63 64 -31 -32 -63 -64
+  if measured[127 + $signed] = 0
+    alter vcode dc = $signed
+    op
+    let const.offset[127 + $signed] = -(v(INP) - v(INN))*1000
+    let const.measured[127 + $signed] = 1
+    setplot const
+    destroy all
+  end
 end
 if maximum(abs(offset)) > 50
   echo "error: servo left its operating point"
   quit 1
 end
-let untrimmed = offset[127]
-let mean_step = (offset[254] - offset[0])/254
 
-* worst step error, near zero and over all codes
+* worst step error between codes below 3.2 mV
 let worst_near = 0
-let worst_all = 0
 let index = 0
 while index < 254
-  let error = (offset[index + 1] - offset[index])/mean_step - 1
-  if abs(error) > abs(worst_all)
-    let worst_all = error
-  end
-  if abs(index - 127)*abs(mean_step) < 3.2
-    if abs(index - 126)*abs(mean_step) < 3.2
+  if abs(index - 127)*step < 3.2
+    if abs(index - 126)*step < 3.2
+      if measured[index] = 0 or measured[index + 1] = 0
+        echo "error: code $&index or the next was not measured"
+        quit 1
+      end
+      let error = (offset[index + 1] - offset[index])/mean_step - 1
       if abs(error) > abs(worst_near)
         let worst_near = error
       end
@@ -106,39 +140,69 @@ while index < 254
   end
   let index = index + 1
 end
+
+* signed step error into each power of two, in rising code order on both sides
+* Half 1 of each unit moves on the positive side and half 2 on the negative side.
+foreach power 1 2 4 8 16 32 64
+  let upper_error = (offset[127 + $power] - offset[126 + $power])/mean_step - 1
+  let lower_error = (offset[128 - $power] - offset[127 - $power])/mean_step - 1
+  echo "carry_p{$power}_lsb = $&upper_error"
+  echo "carry_m{$power}_lsb = $&lower_error"
+end
 set untrimmed = "$&untrimmed"
 set mean_step = "$&mean_step"
 set worst_near = "$&worst_near"
-set worst_all = "$&worst_all"
+set opamp_current = "$&current"
+set vg_level = "$&vg_level"
 let trip = -untrimmed/1000
 
 * decision after the opposite full-scale state, code zero, servo open
+* Each transient starts from the settled full-scale operating point and steps at t = 0.
 alter vcode dc = 0
 alter eservo gain = 0
 alter vtrip dc = $&trip
-save OUT
-tran 20n 80u 0 50n
+alter vstep dc = 12.8m
+alter @vstep[pwl] = [ 0 12.8m 1n -0.03m ]
+tran 20n 20u 0 50n
 let falling = -1
+let before_fall = 0
+let after_fall = supply
+meas tran before_fall find v(OUT) at=0
+meas tran after_fall find v(OUT) at=19.9u
+meas tran falling when v(OUT)=$&half_level fall=last from=0 to=20u
+let const.falling = falling
+let const.before_fall = before_fall
+let const.after_fall = after_fall
+setplot const
+destroy all
+alter vstep dc = -12.8m
+alter @vstep[pwl] = [ 0 -12.8m 1n 0.03m ]
+tran 20n 20u 0 50n
 let rising = -1
-meas tran before_fall find v(OUT) at=19.9u
-meas tran after_fall find v(OUT) at=39.9u
-meas tran before_rise find v(OUT) at=59.9u
-meas tran after_rise find v(OUT) at=79.9u
-meas tran falling when v(OUT)=$&half_level fall=last from=20u to=40u
-meas tran rising when v(OUT)=$&half_level rise=last from=60u to=80u
+let before_rise = supply
+let after_rise = 0
+meas tran before_rise find v(OUT) at=0
+meas tran after_rise find v(OUT) at=19.9u
+meas tran rising when v(OUT)=$&half_level rise=last from=0 to=20u
+let const.rising = rising
+let const.before_rise = before_rise
+let const.after_rise = after_rise
+setplot const
+destroy all
+alter vstep dc = 0
+alter @vstep[pwl] = [ 0 0 1n 0 ]
 
 echo "untrimmed_offset_mv = $untrimmed"
 echo "step_lsb_mv = $mean_step"
 echo "step_error_lsb = $worst_near"
-echo "step_error_all_lsb = $worst_all"
 echo "opamp_current_ua = $opamp_current"
 
 if falling < 0 or rising < 0
   echo "error: no output crossing after a small input"
   quit 1
 end
-let fall_delay = (falling - 20u)*1e6
-let rise_delay = (rising - 60u)*1e6
+let fall_delay = falling*1e6
+let rise_delay = rising*1e6
 let decision = fall_delay
 if rise_delay > decision
   let decision = rise_delay
@@ -156,8 +220,6 @@ echo "decision_ok = $&decision_ok"
 * search from an offset of +0.9 and -0.9 step at code zero, then the residual with CMPM low
 * Each decision is an operating point with the servo open, read from the polarity of OUT.
 * Loop state is kept in variables because every analysis opens a new plot.
-save OUT INP INN VG
-let step = abs($mean_step)
 set step = "$&step"
 foreach fraction 0.9 -0.9
   alter eservo gain = 0
@@ -188,9 +250,6 @@ foreach fraction 0.9 -0.9
   alter vcode dc = $&signed_code
 
   * biasing state, OUT held at the VG level as in the core loop
-  op
-  let vg_level = v(VG)
-  set vg_level = "$&vg_level"
   alter vcmpm dc = 0
   alter vhalf dc = $vg_level
   alter eservo gain = 0.1
