@@ -95,7 +95,7 @@ let step = abs(mean_step)
 
 * every code below 3.2 mV, then both sides of the carries at 3.2 and 6.4 mV
 let reach = 1
-while reach*step < 3.2
+while reach*step < 3.2 and reach < 128
   foreach side 1 -1
     let target = $side*reach
     alter vcode dc = $&target
