@@ -8,7 +8,7 @@ VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table crossings test pytest signoff layout layout_png clean
+.PHONY: all rtl sim cal table crossings test pytest signoff layout layout_views layout_png clean
 
 all: rtl
 
@@ -38,13 +38,15 @@ LAYOUT = build/layout
 # netgen merges parallel devices by the kit's setup once the shorted dummies
 # are dropped, and reads the schematic without its trailing '$ comments',
 # which it would take for nodes
-layout:
+layout_views:
 	mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/opamp* $(LAYOUT)/drc.txt $(LAYOUT)/lvs.txt
 	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/opamp.tcl > $(LAYOUT)/draw.log 2>&1
 	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/check.tcl > $(LAYOUT)/check.log 2>&1
-	grep "^total" $(LAYOUT)/drc.txt
 	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' $(LAYOUT)/opamp_merged.spice > $(LAYOUT)/opamp_pex.spice
+
+layout: layout_views
+	grep "^total" $(LAYOUT)/drc.txt
 	printf '.include %s\n' $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $(LAYOUT)/schematic.spice
 	sed 's/ \$$ .*//' circuits/opamp.spice >> $(LAYOUT)/schematic.spice
 	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' $(LAYOUT)/opamp_lvs.spice > $(LAYOUT)/opamp_lvs_active.spice
