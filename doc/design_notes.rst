@@ -84,6 +84,16 @@ Unloaded follower in the calibration testbench
    settle, and a window average of the output read -0.17 mV at tt where the settled value is 0.24 mV. The
    follower now drives 5 pF, the load of VG on an op-amp in use.
 
+Trim step error at the carries
+   The step error at the carries comes from the threshold mismatch of the moved fingers and has no
+   systematic part. Without mismatch every transition into a power of two is within 0.031 LSB of one step
+   at every corner, and over the 16 samples the signed errors divided by their expected spread average
+   -0.03 with an rms of 0.95 to 0.97. The pair runs in weak inversion and one step is one finger, so a
+   finger's threshold error changes its own step by sigma(Vth) / (n Vt), 0.27, 0.24 and 0.20 LSB at
+   ss_cold, tt and ff_hot, and the carry into 16 (31 fingers) reaches 1.1 to 1.5 LSB at 1 sigma. Holding
+   0.3 LSB at 3 sigma would take 150 to 190 um2 a finger, so the fingers were not resized and the row is
+   in the pending list.
+
 Threshold DAC and ladder
 ------------------------
 
@@ -124,6 +134,12 @@ Swap and tap tree at ss_cold
 Hysteresis chain
    A chain of 100 unit devices for I_u/10 was the largest single part of the DAC. Twenty W=1 L=20 devices
    in series give 0.093 to 0.099 of the unit current with 80 fewer devices.
+
+Unit ratio over temperature
+   thdac reads the base DAC current against the core unit's PTAT current at 27, 125 and -40 C. It moves
+   by -0.44 to -0.52 % at 125 C and +0.31 to +0.41 % at -40 C at the three corners and the crossings, where
+   0.1 % is about 0.15 C at the 125 C code and the 27 C trim can't take it out. The core and the DAC are not
+   yet built from one unit device at one current density, and the item is in the pending list.
 
 Whole switch
 ------------
@@ -214,6 +230,45 @@ Slow cascode bias after power-up
    The cascode bias VC settles slowly after a power-up, so the DAC current is still 0.17 % low 30 us after
    the ramp and within 0.02 % only after about 50 us. The code table waits 80 us before it reads a point.
 
+Layout of the op-amp
+--------------------
+
+Device generators draw at the origin
+   The kit's device procedures reset the box and paint at the edit cell's origin, so devices drawn in the
+   top cell stacked at (0, 0) and shorted INP to INN. Each distinct device is drawn once into its own cell,
+   placed by its origin, and flattened at the end.
+
+Ports stop the flatten
+   ``flatten -nosubcircuit`` keeps a cell with port labels whole, so the flattened op-amp came out empty.
+   The ports are added after flattening.
+
+Half widths in Tcl
+   With w=1 and l=1, ``$w / 2`` is 0 in Tcl, which put the w=1 pfets 0.5 um low and gave metal1 spacing
+   errors. Every half is taken with 2.0.
+
+Resistors lost after DRC
+   With ``drc check`` before ``extract`` in one Magic session, the res_high_po segments came out as plain
+   poly and shorted FIRST to zero0. The checks extract first, in a fresh session on the saved layout. Why
+   DRC has this effect was not found.
+
+Trailing comments in netgen
+   netgen reads a trailing ``$`` comment of circuits/opamp.spice as more tokens, so an instance became one
+   of a cell named after a word of its comment. ``make layout`` gives netgen a copy without them. signoff's
+   own LVS reads the file as it is.
+
+Shorted dummies
+   The kit's netgen setup kept the dummy fingers, whose four terminals are on tail, as one extra merged
+   device. ``make layout`` drops every device with one net on all four terminals before the compare, as
+   signoff does.
+
+Latch-up distance
+   Half-rows 65 um long left fingers up to 50 um from the ring's taps. N-tap strips between every pair of
+   rows fixed it without adding area.
+
+Stale products
+   A Tcl error in the drawing script left the previous layout in place, and the checks passed on it.
+   ``make layout`` deletes its products before drawing.
+
 Benches
 -------
 
@@ -236,3 +291,69 @@ $ROOT in an included netlist
    The trip bench's power-up deck included the top netlist, whose d_cosim model names its compiled search
    through $ROOT, and only the deck's own text had $ROOT filled in, so the search never ran. Command-bench
    decks now inline the project's own includes before $ROOT is filled in.
+
+Cost of the trim testbench
+   The offset against the code came from DC sweeps over all 255 codes. At about one point in four Newton
+   did not converge from the previous code, even with itl2 at 200, and ngspice solved the point again with
+   gmin stepping, so the sweeps took 40 of 51 CPU-seconds at tt. A separate operating point converges in
+   about 30 iterations. The bench now solves only the codes that its figures read, and each decision
+   transient starts from the settled full-scale operating point, so a run takes 13 to 20 CPU-seconds
+   against 50 to 74 with the same figures.
+
+Operating point of the loop testbench
+   sign-off notes that the loop testbench's operating point comes from ngspice's transient fallback. The
+   bench now checks the core drop against the switch's (54.4 mV at 27 C, PTAT), VR - VBE and POR_N before
+   the AC. With the biasing op-amp at code 0 the core was 4.4 % low at tt, because the untrimmed op-amp held
+   VR 1.1 mV off VBE. At code 129, where the search leaves it at every corner without mismatch, the point
+   equals the switch's to the printed digits at tt and ss_cold. At ff_hot it equals the switch's HOT-high
+   hold (69.62 mV, VR 2.66 mV off VBE), because the comparator's output is high in this bench.
+
+Crossings
+   ``make crossings`` ran loop, opamp_trim and thdac once at eight crossings on 2026-12-24, from the tree of
+   commit 20b74e2 (the last two crossings already used the cheaper opamp_trim deck, whose figures are the
+   same). Every figure is from the schematic without mismatch.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - loop
+        - opamp_trim
+        - thdac
+      * - ss, -40 C, 1.9 V, high R and C
+        - core 41.54 mV (42.26 expected), PM 72.8 deg, GM 14.3 dB
+        - untrimmed -0.109 mV, decision 1
+        - leakage 0.0029 %
+      * - ff, 125 C, 1.7 V, low R and C
+        - core 69.63 mV (72.16), VR - VBE -2.65 mV, PM 89.8 deg, GM 54.0 dB
+        - untrimmed -0.377 mV, decision 1
+        - leakage 0.0064 %
+      * - sf, -40 C, 1.8 V
+        - core 41.99 mV, PM 73.5 deg, GM 15.2 dB
+        - untrimmed -0.078 mV, decision 1
+        - leakage 0.0022 %
+      * - sf, 125 C, 1.8 V
+        - core 72.22 mV, PM 86.1 deg, GM 49.9 dB
+        - untrimmed -0.156 mV, decision 1
+        - leakage 0.0065 %
+      * - fs, -40 C, 1.8 V
+        - fails its check: core 39.38 mV (42.26), VR - VBE -3.34 mV
+        - untrimmed -0.120 mV, decision 1
+        - leakage 0.0022 %
+      * - fs, 125 C, 1.8 V
+        - fails its check: core 50.37 mV (72.16), VR - VBE -21.9 mV
+        - fails: no output crossing after a small input (untrimmed -3.29 mV)
+        - leakage 0.0065 %
+      * - ff, 125 C, 1.9 V, high R and C
+        - core 69.18 mV, PM 96.3 deg, GM 49.9 dB
+        - untrimmed -0.385 mV, decision 1
+        - fails its range check: the largest code gives 2.8 times the base current, V_PTAT 1.65 V
+      * - ss, -40 C, 1.7 V, low R and C
+        - core 42.13 mV, PM 68.3 deg, GM 14.6 dB
+        - untrimmed -0.095 mV, decision 1
+        - leakage 0.0022 %
+
+   At fs and 125 C the op-amp, with slow pfets and fast nfets, loses its gain and can't hold VR at VBE, and
+   at fs and -40 C it holds VR 3.3 mV off. At ff, 125 C and high resistors the largest DAC codes leave
+   saturation. Neither is fixed, and both are in the pending list. centred_residual stays within 0.53 LSB
+   and the DAC leakage within 0.0065 % at every crossing that ran.

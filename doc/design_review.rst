@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was drawn, and each finding was
 fixed in the plan. The table keeps each finding with its failing case, its severity, the fix, what covers
 it in this project, and its state in the last sign-off run (see *Results* in the README for the run).
-Findings DR13 to DR16 come from a second reading of the plan and were worked through the same way.
+Findings DR13 to DR16 come from a second reading of the plan, and DR17 to DR23 from a review of the first
+cut of the switch, and were worked through the same way.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +127,61 @@ Findings DR13 to DR16 come from a second reading of the plan and were worked thr
      - the -40 C code is judged on both edges against its table temperature
      - trip prints ``error_m40_c`` for the rising and the falling edge, and row trip_m40 judges both
      - met in the schematic: error_m40_c from -0.41 to -0.04 C at tt, -1.09 to -0.72 C at ss_cold and 0.19 to 0.56 C at ff_hot
+   * - DR17
+     - the residual over mismatch is read from a follower that oscillates, and the 5 pF on the output
+       slowed the search so that decisions were taken mid-slew
+     - high
+     - the search sees the load of the switch, and a slow bench servo then holds the output at the core's
+       VG level and at the first CMPO inverter's threshold, with no follower loop
+     - opamp_cal ``residual_offset_mv`` (row residual_offset_mismatch), opamp_trim ``decision_ok`` over the
+       samples (row decision)
+     - DR17_STATE
+   * - DR18
+     - the core current depends on the alarm state at ff_hot, because the biasing loop has little gain there
+     - high
+     - every source on VG and VC keeps 100 mV over its saturation voltage, and the op-amp's gain is met in
+       its biasing position, or the op-amps get a bias that the biasing one does not drive
+     - switch ``core_shift_pct`` (row core_shift), trip ``hysteresis_125_c`` at ff_hot
+     - unmet at ff_hot: core_shift_pct 3.57 % against 0.1 (0.027 at tt, 0.0004 at ss_cold), listed in
+       signoff/pending; the circuit is not changed yet. hysteresis_125_c is 1.07 C at ff_hot
+   * - DR19
+     - no trip row has a figure, because a trip trial cost about 100 s
+     - high
+     - each trial starts from a settled state of its own branch, each edge comes from two trials on its
+       branch and a confirming pair 0.01 C apart, three workers side by side
+     - trip bench at every corner in CI
+     - met: the trip bench runs in CI at every corner in about 8 minutes of wall time and 11 to 13
+       CPU-minutes a corner. The comparator's static threshold is read in the loop, because the comparator
+       integrates through its Miller capacitor (see the design notes)
+   * - DR20
+     - the loop gain is taken around an operating point that only the transient fallback found
+     - medium
+     - the loop bench checks the core drop, VR - VBE and POR_N before the AC and fails when they are off
+     - loop bench
+     - met in the schematic: the point equals the switch's at tt and ss_cold, and the switch's HOT-high hold
+       at ff_hot, with the biasing op-amp at code 129
+   * - DR21
+     - the DAC unit ratio can move with temperature, which the 27 C trim can't remove
+     - medium
+     - thdac prints the ratio change, and above 0.1 % core and DAC are built from one unit device
+     - thdac ``ratio_drift_pct``, trip_125 at every corner
+     - unmet: -0.44 to -0.52 % at 125 C and +0.31 to +0.41 % at -40 C; the rebuild is not done and is in
+       signoff/pending. trip_125 is met at every corner
+   * - DR22
+     - the trim step error is far above the 0.3-step row, with no known cause
+     - medium
+     - the bench prints the signed error at each carry for each sample, to tell a one-sign error from
+       mismatch, and the cause is fixed first
+     - opamp_trim ``carry_*_lsb`` and ``step_error_lsb`` (row trim_step_error)
+     - unmet and explained: no systematic part (0.031 LSB without mismatch), finger threshold mismatch of
+       0.20 to 0.27 LSB a finger; the row would need 180 to 220 times the finger area, listed in
+       signoff/pending
+   * - DR23
+     - a code change kicks the core, and the hysteresis can latch the kick
+     - high
+     - the kick is measured and reduced, trip trials do not rely on HOT after a code change, and the
+       settling after a code change is quoted
+     - switch ``code_settle_us``; the trip bench reaches every falling edge by a temperature step from the
+       rising branch and reads the comparator input on its branch
+     - measured: code_settle_us 5.8, 9.4 and 10.3 us at tt, ss_cold and ff_hot; the kick is not reduced in
+       the circuit

@@ -91,10 +91,11 @@ at tt and is written by `make table` from block simulations.
 | `rtl/cal_fsm.sv` | the calibration search |
 | `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac |
 | `lysentrip/trip.py` | the trip bench, a command bench of the sign-off configuration |
-| `lysentrip/` | trip measurement, production trim, code table generator, switch figures |
-| `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `lysentrip/` | trip measurement, production trim, code table generator, switch figures, crossings |
+| `layout/` | the op-amp's layout as a Magic Tcl script from the PDK's device generators, its checks and its picture |
+| `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the switch (`lysen_trip.toml`) and of the drawn op-amp (`opamp.toml`), the locked limits and the pending list |
+| `doc/` | design review, design notes and the picture of the op-amp's layout |
 
 ## Set-up and use
 
@@ -112,19 +113,24 @@ rising trip of the 125 C code at 1.7 and 1.9 V. With TEMP set, the switch is pow
 again at TEMP with PT held before the trips are found. It is the trip bench of the sign-off configuration
 and takes about 8 minutes of wall time and 11 CPU-minutes at tt on three workers.
 `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and both residual
-offsets. The test command, which CI runs, is
+offsets. `make layout` draws the op-amp, extracts it with capacitance only, and runs DRC in Magic and LVS
+in netgen against `circuits/opamp.spice`. The drawn op-amp is signed off in `signoff/opamp.toml`, which
+also simulates opamp_cal on its extracted netlist. The whole switch still simulates the op-amp's
+schematic. `make crossings` runs the shortest benches at the crossings of the specification's ranges,
+once and outside CI (see the design notes). The test command, which CI runs, is
 
 ```
 make test
 ```
 
-It runs the pytest cases and `signoff run` on every configuration in `signoff/`, which also compares the
-locked limits with their copies where the lock is present.
+It runs the pytest cases, draws the op-amp, and runs `signoff run` on every configuration in `signoff/`,
+which also compares the locked limits with their copies where the lock is present.
 
 ## Tools
 
-ngspice 45 with its shared library and XSPICE (d_cosim), Icarus Verilog, Python 3.11 with numpy, scipy,
-pytest and matplotlib, GNU make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
-installed on the machine. signoff runs every bench of `signoff/lysen_trip.toml` at the locked corners
+ngspice 45 with its shared library and XSPICE (d_cosim), Icarus Verilog, Magic and netgen, KLayout's
+Python module for the layout picture only, Python 3.11 with numpy, scipy, pytest and matplotlib, GNU make,
+the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
+installed on the machine. signoff runs every bench of each configuration at the locked corners
 and judges each figure against the specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
