@@ -144,6 +144,13 @@ Unit ratio over temperature
 Whole switch
 ------------
 
+Core current against the alarm state
+   At ff_hot the switch testbench's core drop is 72.20 mV with the 135 C code (HOT low) and 69.62 mV with
+   the largest code and the -50 C code (HOT high), 3.57 % apart against the 0.1 % budget. Two trip trials at
+   ff_hot at 123.8 C with the 125 C code, one on each alarm level, put the core drop at 71.99 and 71.97 mV,
+   so the shift follows V_PTAT far above V_BE more than HOT itself. The path is not found yet, and the row
+   core_shift is in the pending list.
+
 Core kick on a large code change
    When TH steps from 511 to a small code, the core current dips by about 11 to 17 % for a few
    microseconds. The comparator's large input pair carries the fall of VPTAT onto VBE, which feeds INN of
