@@ -272,6 +272,14 @@ Latch-up distance
    Half-rows 65 um long left fingers up to 50 um from the ring's taps. N-tap strips between every pair of
    rows fixed it without adding area.
 
+Decision of the extracted op-amp
+   With the extracted op-amp in place of the schematic, opamp_trim found no output crossing within 20 us
+   after the 0.03 mV input that follows the opposite full-scale state, at tt, ss_cold and ff_hot, where the
+   schematic decides in 6.5 to 7.3 us. At tt the output fell through 0.9 V only after 19.6 us and rose to
+   only 0.68 V in 20 us. The extraction adds 5.2 pF of n-well on tail, about 1.3 pF on each input and
+   about 0.65 pF on each first-stage node. Removing the capacitors on tail did not change the result, so
+   the cause is not found, and the whole switch still simulates the op-amp's schematic.
+
 Stale products
    A Tcl error in the drawing script left the previous layout in place, and the checks passed on it.
    ``make layout`` deletes its products before drawing.
