@@ -1,51 +1,85 @@
-lysen-trip op-amp calibration: search by cal_fsm at a PNP-held common mode, then follower
+lysen-trip op-amp calibration: search by cal_fsm with the switch's load, then the residual held by a servo at each output level
 .param t_por=20u
+.param t_compare=205u
+.param t_end=266u
+.param step_level=20m
+.param servo_gain=0.3
 
-* supply and bias reference
+* supply
 vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 10
-bref vg 0 i=1u*(temper+273.15)/300.15
-xref_top ref_mid vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_cas vg vc ref_mid vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-bcas vc 0 i=1u*(temper+273.15)/300.15
-xcas_bias vc vc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cvg vg 0 500f
+
+* core current from a replica of r_bias at delta V_BE of 1:8
+bdelta delta 0 v=8.617333e-5*(temper+273.15)*ln(8)
+vcore delta rb0 0
+xrb1 rb0 rb1 0 sky130_fd_pr__res_high_po_0p35 l=13.3
+xrb2 rb1 rb2 0 sky130_fd_pr__res_high_po_0p35 l=13.3
+xrb3 rb2 rb3 0 sky130_fd_pr__res_high_po_0p35 l=13.3
+xrb4 rb3 0 0 sky130_fd_pr__res_high_po_0p35 l=13.3
+
+* cascode bias and the core's VG level, which stands in for the other op-amp on its output pin
+fcascode vc 0 vcore 0.25
+xcascode1 cascode_mid vc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode2 vc vc cascode_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+fcore vgref 0 vcore 1
+xref_top ref_mid vgref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_cas vgref vc ref_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rref vgref bout 10k
 cvc vc 0 200f
-rhalf_top vdd half 1meg
-rhalf_bottom half 0 1meg
 
 * PNP-held common mode
 bpnp vdd vbe i=1u*(temper+273.15)/300.15
 xpnp 0 0 vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
 cvbe vbe 0 60f
 
-* op-amp with the input switches of its search and of the follower
-xop vbe inn out ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0 cmpm vg vc vdd 0 opamp
-xsearch_n inn cmpm vbe 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsearch_p inn follow vbe vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfollow_n inn follow out 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfollow_p inn cmpm out vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cinn inn 0 20f
-* the follower drives the load that VG puts on an op-amp in use
-cout out 0 5p
+* op-amp A in the swap, B's pins on the bench
+xop ainp vbe aout ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0 cmpm vg vc vdd 0 opamp
+xswap vbe vr vg vptat ainp aout binp bout cmpo seat seatb cal calb vdd 0 swap
+xcmp1 cmpo 0 0 vdd vdd cmpo_b sky130_fd_sc_hd__inv_1
+xcmp2 cmpo_b 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_1
 
-* output polarity to the search
-xcmp1 out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_1
-xcmp2 out_b 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_1
+* gates of the core, the other op-amp and the DAC on VG, about 4.4 pF
+xvgload vg vdd sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+
+* estimated wire loads
+cw_vg vg 0 120f
+cw_vr vr 0 30f
+cw_vptat vptat 0 40f
+cw_ainp ainp 0 20f
+cw_binp binp 0 20f
+cw_aout aout 0 20f
+cw_bout bout 0 20f
+cw_cmpo cmpo 0 30f
+
+* servo on the input, off during the search
+* A proportional servo of gain 0.3 crosses unity well below the op-amp's own crossing, so the loop can't
+* ring as a follower does. The inverter's own gain of about 15 is in the comparing loop, so its error is scaled down.
+vstep step 0 pwl(0 0 {t_compare-20u} 0 {t_compare-20u+1n} {step_level} {t_compare} {step_level} {t_compare+1n} 0 {t_end-25u} 0 {t_end-25u+1n} {step_level})
+bbias biasing 0 v=v(seat) > {vdd/2} ? 1 : 0
+bcompare comparing 0 v=(v(late_s) > {vdd/2} && v(seat) < {vdd/2} && v(cal) < {vdd/2}) ? 1 : 0
+berror error 0 v=v(biasing)*(v(bout) + v(step) - v(aout)) + v(comparing)*((v(cmpo_b) - v(cmpo))/32 + v(step)/2)
+bservo_vr servo_vr 0 v=v(vbe) + v(biasing)*{servo_gain}*v(error)
+bservo_vptat servo_vptat 0 v=v(vbe) + v(comparing)*{servo_gain}*v(error)
+rservo_vr servo_vr vr 10k
+rservo_vptat servo_vptat vptat 10k
 
 * clock and power-on reset through their own resistances
 vclock clk_s 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
 rclock clk_s clk 1k
 vpor por_s 0 pwl(0 0 {t_por} 0 {t_por+20n} {vdd})
 rpor por_s por 1k
+vlate late_s 0 pwl(0 0 {t_compare} 0 {t_compare+20n} {vdd})
 
-* search logic
-acal_in [cmp por clk] [d_cmp d_por d_clk] cal_in
+* search logic, then the comparing position from t_compare
+acal_in [cmp por clk late_s] [d_cmp d_por d_clk d_late] cal_in
 afsm [d_cmp d_por d_clk] [d_tb7 d_tb6 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_ta7 d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_rdy d_cal d_seat] cal_logic
-aseat_b d_seat d_seat_b cal_inv
-acmpm [d_cal d_seat_b] d_cmpm cal_and
-afollow d_cmpm d_follow cal_inv
-acal_out [d_ta7 d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_cmpm d_follow] [lta7 lta6 lta5 lta4 lta3 lta2 lta1 lta0 lcmpm lfollow] cal_out
+aearly d_late d_early cal_inv
+aseat [d_seat d_early] d_seat_bench cal_and
+acal [d_cal d_early] d_cal_bench cal_and
+aseat_b d_seat_bench d_seat_bench_b cal_inv
+acal_b d_cal_bench d_cal_bench_b cal_inv
+acmpm [d_cal_bench d_seat_bench_b] d_cmpm cal_and
+acal_out [d_ta7 d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_cmpm d_seat_bench d_seat_bench_b d_cal_bench d_cal_bench_b] [lta7 lta6 lta5 lta4 lta3 lta2 lta1 lta0 lcmpm lseat lseatb lcal lcalb] cal_out
 rta7 lta7 ta7 1k
 rta6 lta6 ta6 1k
 rta5 lta5 ta5 1k
@@ -55,24 +89,86 @@ rta2 lta2 ta2 1k
 rta1 lta1 ta1 1k
 rta0 lta0 ta0 1k
 rcmpm lcmpm cmpm 1k
-rfollow lfollow follow 1k
+rseat lseat seat 1k
+rseatb lseatb seatb 1k
+rcal lcal cal 1k
+rcalb lcalb calb 1k
+cw_cmpm cmpm 0 20f
+cw_seat seat 0 30f
+cw_seatb seatb 0 30f
+cw_cal cal 0 30f
+cw_calb calb 0 30f
 .model cal_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]
 .model cal_inv d_inverter(rise_delay=1n fall_delay=1n)
 .model cal_and d_and(rise_delay=1n fall_delay=1n)
 .model cal_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n)
 
+.tran 50n {t_end} 0 200n
+
 .control
 set num_threads=1
-tran 50n 260u 0 200n
-meas tran follow_at when v(follow)=v(half) rise=1
-let offset = v(out)-v(vbe)
-meas tran residual avg offset from=220u to=260u
-if follow_at < 100u
-  echo "error: the follower closed before the search could end"
-else
-  let residual_mv = residual*1e3
-  echo "residual_offset_mv = $&residual_mv"
+save vbe ainp aout vg bout cmpo cmpo_b seat lta7 lta6 lta5 lta4 lta3 lta2 lta1 lta0
+run
+let half = @vsupply[dc]/2
+let input = v(vbe) - v(ainp)
+
+* search end and the code it left
+meas tran search_end when v(seat)=$&half rise=1
+if search_end > 170u
+  echo "error: the search did not end before the biasing position"
+  quit 1
 end
+meas tran bit7 find v(lta7) at=190u
+meas tran bit6 find v(lta6) at=190u
+meas tran bit5 find v(lta5) at=190u
+meas tran bit4 find v(lta4) at=190u
+meas tran bit3 find v(lta3) at=190u
+meas tran bit2 find v(lta2) at=190u
+meas tran bit1 find v(lta1) at=190u
+meas tran bit0 find v(lta0) at=190u
+let code = 128*(bit7 gt half) + 64*(bit6 gt half) + 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let signed_code = (1 - 2*(bit7 gt half))*(code - 128*(bit7 gt half))
+
+* biasing: OUT on VG at the core's level, then one step up
+meas tran bias_input avg input from=179u to=184u
+meas tran bias_out avg v(aout) from=179u to=184u
+meas tran bias_target avg v(bout) from=179u to=184u
+meas tran bias_input_step avg input from=199u to=204u
+meas tran bias_out_step avg v(aout) from=199u to=204u
+
+* comparing: OUT at the first CMPO inverter's threshold, then one step up
+meas tran compare_input avg input from=235u to=240u
+meas tran compare_out avg v(aout) from=235u to=240u
+meas tran compare_threshold avg v(cmpo_b) from=235u to=240u
+meas tran compare_input_step avg input from=260u to=265u
+meas tran compare_out_step avg v(aout) from=260u to=265u
+
+let bias_mv = bias_input*1000
+let compare_mv = compare_input*1000
+let bias_gain = 20*log10(abs((bias_out_step - bias_out)/(bias_input_step - bias_input)))
+let compare_gain = 20*log10(abs((compare_out_step - compare_out)/(compare_input_step - compare_input)))
+let bias_miss_mv = (bias_out - bias_target)*1000
+let compare_split_mv = (compare_out - compare_threshold)*1000
+let residual_mv = bias_mv
+if abs(compare_mv) > abs(bias_mv)
+  let residual_mv = compare_mv
+end
+
+echo "final_code = $&code"
+echo "final_signed_code = $&signed_code"
+echo "bias_level_v = $&bias_out"
+echo "bias_level_miss_mv = $&bias_miss_mv"
+echo "compare_level_v = $&compare_out"
+echo "compare_inverter_split_mv = $&compare_split_mv"
+echo "residual_bias_mv = $&bias_mv"
+echo "residual_compare_mv = $&compare_mv"
+echo "gain_bias_db = $&bias_gain"
+echo "gain_compare_db = $&compare_gain"
+if abs(bias_miss_mv) > 50 or abs(compare_split_mv) > 300
+  echo "error: the servo did not hold OUT at its level"
+  quit 1
+end
+echo "residual_offset_mv = $&residual_mv"
 .endc
 .end
