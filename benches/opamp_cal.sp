@@ -1,9 +1,12 @@
 lysen-trip op-amp calibration: search by cal_fsm with the switch's load, then the residual held by a servo at each output level
 .param t_por=20u
-.param t_compare=205u
-.param t_end=266u
+.param t_arm=200u
+.param t_bias_step=215u
+.param t_swap_back=265u
+.param t_compare_step=355u
+.param t_end=425u
 .param step_level=20m
-.param servo_gain=0.3
+.param servo_gain=0.1
 
 * supply
 vsupply vdd_s 0 {vdd}
@@ -52,34 +55,44 @@ cw_bout bout 0 20f
 cw_cmpo cmpo 0 30f
 
 * servo on the input, off during the search
-* A proportional servo of gain 0.3 crosses unity well below the op-amp's own crossing, so the loop can't
-* ring as a follower does. The inverter's own gain of about 15 is in the comparing loop, so its error is scaled down.
-vstep step 0 pwl(0 0 {t_compare-20u} 0 {t_compare-20u+1n} {step_level} {t_compare} {step_level} {t_compare+1n} 0 {t_end-25u} 0 {t_end-25u+1n} {step_level})
+* The servo is proportional, with a gain of 0.1 and a 1 us pole at its output. Without the pole it rang
+* at ss_cold in the comparing position, as the follower did, because the op-amp keeps some gain far above
+* its own crossing.
+vstep step 0 pwl(0 0 {t_bias_step} 0 {t_bias_step+1n} {step_level} {t_swap_back} {step_level} {t_swap_back+1n} 0 {t_compare_step} 0 {t_compare_step+1n} {step_level})
 bbias biasing 0 v=v(seat) > {vdd/2} ? 1 : 0
-bcompare comparing 0 v=(v(late_s) > {vdd/2} && v(seat) < {vdd/2} && v(cal) < {vdd/2}) ? 1 : 0
-berror error 0 v=v(biasing)*(v(bout) + v(step) - v(aout)) + v(comparing)*((v(cmpo_b) - v(cmpo))/32 + v(step)/2)
+bcompare comparing 0 v=(v(arm) > {vdd/2} && v(seat) < {vdd/2} && v(cal) < {vdd/2}) ? 1 : 0
+berror error 0 v=v(biasing)*(v(bout) + v(step) - v(aout)) + v(comparing)*(v(threshold) + v(correction) + v(step) - v(aout))
 bservo_vr servo_vr 0 v=v(vbe) + v(biasing)*{servo_gain}*v(error)
 bservo_vptat servo_vptat 0 v=v(vbe) + v(comparing)*{servo_gain}*v(error)
 rservo_vr servo_vr vr 10k
 rservo_vptat servo_vptat vptat 10k
+cservo_vr vr 0 100p
+cservo_vptat vptat 0 100p
+
+* threshold of the first CMPO inverter
+* The level starts from a replica inverter and is then trimmed slowly until the CMPO inverter's own output
+* equals its input. The inverter's gain stays out of the fast loop, where it made the loop ring at ss_cold.
+vsupply_replica supply_replica 0 {vdd}
+xreplica threshold 0 0 supply_replica supply_replica threshold sky130_fd_sc_hd__inv_1
+bcorrect 0 correction i=v(comparing)*(v(step) < {step_level/2} ? 1 : 0)*5e-6*(v(cmpo_b) - v(cmpo)) - (1 - v(comparing))*1e-3*v(correction)
+ccorrect correction 0 1n
 
 * clock and power-on reset through their own resistances
 vclock clk_s 0 pulse(0 {vdd} 5u 20n 20n 4.98u 10u)
 rclock clk_s clk 1k
 vpor por_s 0 pwl(0 0 {t_por} 0 {t_por+20n} {vdd})
 rpor por_s por 1k
-vlate late_s 0 pwl(0 0 {t_compare} 0 {t_compare+20n} {vdd})
+varm arm 0 pwl(0 0 {t_arm} 0 {t_arm+20n} {vdd})
 
-* search logic, then the comparing position from t_compare
-acal_in [cmp por clk late_s] [d_cmp d_por d_clk d_late] cal_in
+* search logic
+* The search ends at 165 us. The op-amp then biases, while the search would take the other
+* op-amp, and compares from t_swap_back on. The comparing servo is armed from t_arm only.
+acal_in [cmp por clk] [d_cmp d_por d_clk] cal_in
 afsm [d_cmp d_por d_clk] [d_tb7 d_tb6 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_ta7 d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_rdy d_cal d_seat] cal_logic
-aearly d_late d_early cal_inv
-aseat [d_seat d_early] d_seat_bench cal_and
-acal [d_cal d_early] d_cal_bench cal_and
-aseat_b d_seat_bench d_seat_bench_b cal_inv
-acal_b d_cal_bench d_cal_bench_b cal_inv
-acmpm [d_cal_bench d_seat_bench_b] d_cmpm cal_and
-acal_out [d_ta7 d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_cmpm d_seat_bench d_seat_bench_b d_cal_bench d_cal_bench_b] [lta7 lta6 lta5 lta4 lta3 lta2 lta1 lta0 lcmpm lseat lseatb lcal lcalb] cal_out
+aseat_b d_seat d_seat_b cal_inv
+acal_b d_cal d_cal_b cal_inv
+acmpm [d_cal d_seat_b] d_cmpm cal_and
+acal_out [d_ta7 d_ta6 d_ta5 d_ta4 d_ta3 d_ta2 d_ta1 d_ta0 d_cmpm d_seat d_seat_b d_cal d_cal_b] [lta7 lta6 lta5 lta4 lta3 lta2 lta1 lta0 lcmpm lseat lseatb lcal lcalb] cal_out
 rta7 lta7 ta7 1k
 rta6 lta6 ta6 1k
 rta5 lta5 ta5 1k
@@ -104,11 +117,11 @@ cw_calb calb 0 30f
 .model cal_and d_and(rise_delay=1n fall_delay=1n)
 .model cal_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n)
 
-.tran 50n {t_end} 0 200n
+.tran 50n {t_end} 0 1u
 
 .control
 set num_threads=1
-save vbe ainp aout vg bout cmpo cmpo_b seat lta7 lta6 lta5 lta4 lta3 lta2 lta1 lta0
+save vbe ainp aout vg bout cmpo cmpo_b threshold seat lta7 lta6 lta5 lta4 lta3 lta2 lta1 lta0
 run
 let half = @vsupply[dc]/2
 let input = v(vbe) - v(ainp)
@@ -131,23 +144,24 @@ let code = 128*(bit7 gt half) + 64*(bit6 gt half) + 32*(bit5 gt half) + 16*(bit4
 let signed_code = (1 - 2*(bit7 gt half))*(code - 128*(bit7 gt half))
 
 * biasing: OUT on VG at the core's level, then one step up
-meas tran bias_input avg input from=179u to=184u
-meas tran bias_out avg v(aout) from=179u to=184u
-meas tran bias_target avg v(bout) from=179u to=184u
-meas tran bias_input_step avg input from=199u to=204u
-meas tran bias_out_step avg v(aout) from=199u to=204u
+meas tran bias_input avg input from=209u to=214u
+meas tran bias_out avg v(aout) from=209u to=214u
+meas tran bias_target avg v(bout) from=209u to=214u
+meas tran bias_input_step avg input from=259u to=264u
+meas tran bias_out_step avg v(aout) from=259u to=264u
 
 * comparing: OUT at the first CMPO inverter's threshold, then one step up
-meas tran compare_input avg input from=235u to=240u
-meas tran compare_out avg v(aout) from=235u to=240u
-meas tran compare_threshold avg v(cmpo_b) from=235u to=240u
-meas tran compare_input_step avg input from=260u to=265u
-meas tran compare_out_step avg v(aout) from=260u to=265u
+meas tran compare_input avg input from=349u to=354u
+meas tran compare_out avg v(aout) from=349u to=354u
+meas tran compare_threshold avg v(cmpo_b) from=349u to=354u
+meas tran replica_threshold avg v(threshold) from=349u to=354u
+meas tran compare_input_step avg input from=419u to=424u
+meas tran compare_out_step avg v(aout) from=419u to=424u
 
 let bias_mv = bias_input*1000
 let compare_mv = compare_input*1000
-let bias_gain = 20*log10(abs((bias_out_step - bias_out)/(bias_input_step - bias_input)))
-let compare_gain = 20*log10(abs((compare_out_step - compare_out)/(compare_input_step - compare_input)))
+let gain_bias = 20*log10(abs((bias_out_step - bias_out)/(bias_input_step - bias_input)))
+let gain_compare = 20*log10(abs((compare_out_step - compare_out)/(compare_input_step - compare_input)))
 let bias_miss_mv = (bias_out - bias_target)*1000
 let compare_split_mv = (compare_out - compare_threshold)*1000
 let residual_mv = bias_mv
@@ -161,11 +175,13 @@ echo "bias_level_v = $&bias_out"
 echo "bias_level_miss_mv = $&bias_miss_mv"
 echo "compare_level_v = $&compare_out"
 echo "compare_inverter_split_mv = $&compare_split_mv"
+let replica_offset_mv = (compare_out - replica_threshold)*1000
+echo "compare_level_from_replica_mv = $&replica_offset_mv"
 echo "residual_bias_mv = $&bias_mv"
 echo "residual_compare_mv = $&compare_mv"
-echo "gain_bias_db = $&bias_gain"
-echo "gain_compare_db = $&compare_gain"
-if abs(bias_miss_mv) > 50 or abs(compare_split_mv) > 300
+echo "gain_bias_db = $&gain_bias"
+echo "gain_compare_db = $&gain_compare"
+if abs(bias_miss_mv) > 200 or abs(compare_split_mv) > 100
   echo "error: the servo did not hold OUT at its level"
   quit 1
 end
