@@ -73,16 +73,33 @@ Input pair headroom at ff_hot
 Calibration under mismatch
    In the op-amp calibration testbench the residual after the search follows the mismatch of each sample,
    with either sign, up to 1.1 mV at tt, 15 mV at ss_cold and 1.8 mV at ff_hot over 16 samples, while the
-   whole switch without mismatch settles within 0.084 mV at every corner. The offset that the search sees
-   (CMPM high, Miller capacitor parked, output near VDD/2) is therefore not the offset of the compensated
-   op-amp under mismatch. The cause is not found yet. The low-gain first-stage load, whose clamps are
-   referred to a replica, is the first suspect, because a second-stage or clamp mismatch divided by a
-   first-stage gain of 20 to 30 is of this size.
+   whole switch without mismatch settles within 0.084 mV at every corner. This was first taken as a
+   search-state offset that does not carry over, but the figure came from a follower in a limit cycle, and
+   with the testbench below 47 of the 48 values lie within 0.15 mV.
 
-Unloaded follower in the calibration testbench
-   With 20 fF on its output, the op-amp as a follower, compensated for the 4 to 5 pF on VG, did not
-   settle, and a window average of the output read -0.17 mV at tt where the settled value is 0.24 mV. The
-   follower now drives 5 pF, the load of VG on an op-amp in use.
+Follower in the calibration testbench
+   The first calibration testbench closed the trimmed op-amp as a follower with 5 pF on its output, an
+   operating point that the switch never uses. The follower rang in a limit cycle, so the residual was the
+   average of an oscillation, up to -15.04 mV at ss_cold, and the 5 pF slowed the search so that some
+   decisions were taken while OUT was still slewing. The testbench now searches with the switch's load
+   (CMPO through the swap into the CMP inverter). Afterwards a proportional servo on the input holds OUT at
+   the core's VG level in the biasing position and at the first CMPO inverter's own threshold in the
+   comparing position. The servo needs a 1 us pole at its output, because without it the loop rang at
+   ss_cold in the comparing position, as the follower did.
+
+Gain in the biasing position
+   In the biasing position the op-amp's output is VG, which also biases its own tail and second-stage
+   source, so that source acts as a diode on OUT. The calibration testbench measures 47 to 59 dB there over
+   the mismatch run, against 73 dB and more at the comparator threshold, so the 90 dB budget is not met where
+   the op-amp biases the core. The residuals in the two positions agreed within 0.012 mV in every sample,
+   so the low gain does not move the residual yet. The fix belongs to the op-amp's bias and is not made.
+
+Slow decision from the rail
+   With the switch's CMPO load, tt sample 11 of the calibration testbench kept magnitude 15 and a residual
+   of -0.217 mV. At the trial of magnitude 16 the first stage settled within 2 us, but OUT fell only from
+   1.70 to 1.18 V in the 10 us cycle and was read high, although every smaller trial then read low. The
+   output stage leaves the rail slowly when the net input is below one step. The trim testbench's decision
+   test does not see this, because its output carries 20 fF in place of the swap, CMPO and the inverter.
 
 Trim step error at the carries
    The step error at the carries comes from the threshold mismatch of the moved fingers and has no

@@ -135,7 +135,11 @@ cut of the switch, and were worked through the same way.
        VG level and at the first CMPO inverter's threshold, with no follower loop
      - opamp_cal ``residual_offset_mv`` (row residual_offset_mismatch), opamp_trim ``decision_ok`` over the
        samples (row decision)
-     - DR17_STATE
+     - fixed in the testbench: no follower and no oscillation, and two runs of ss_cold sample 15 agree
+       (-0.0745 mV). Row residual_offset_mismatch has 47 of 48 values within 0.15 mV; tt sample 11 gives
+       -0.217 mV from a trial read while OUT was still leaving the rail, listed in signoff/pending. The
+       op-amp's gain in its biasing position is 47 to 59 dB against the 90 dB budget. decision_ok is judged
+       over the 16 samples at every corner
    * - DR18
      - the core current depends on the alarm state at ff_hot, because the biasing loop has little gain there
      - high
