@@ -9,20 +9,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CONFIGS = (ROOT / "signoff" / "lysen_trip.limits.toml", ROOT / "signoff" / "lysen_trip.toml")
 
 
-def rows():
+def rows(config):
+    """Names of the rows of a configuration and of the limits it includes, keyed by what each is about."""
     found = {}
-    for path in CONFIGS:
+    settings = tomllib.loads(config.read_text())
+    paths = [ROOT / settings["include"]] if "include" in settings else []
+    for path in paths + [config]:
         for row in tomllib.loads(path.read_text()).get("spec", []):
             found[row["about"]] = row["name"]
     return found
 
 
-def signoff_table(path):
+def signoff_table(path, config):
     """Worst figure, its place and the status of each row, keyed by the row's name."""
-    names = rows()
+    names = rows(config)
     table = {}
     for line in Path(path).read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -54,9 +56,10 @@ def spread_text(numbers):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of the run's spec results (build/signoff/lysen_trip/spec)")
+    parser.add_argument("run", help="folder of the run's spec results, for example build/signoff/lysen_trip/spec")
+    parser.add_argument("config", help="its configuration, for example signoff/lysen_trip.toml")
     args = parser.parse_args()
-    table = signoff_table(Path(args.run) / "table.md")
+    table = signoff_table(Path(args.run) / "table.md", Path(args.config))
     values = spreads(Path(args.run) / "values.csv")
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Worst | Where | Sign-off |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
