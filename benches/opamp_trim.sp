@@ -60,7 +60,7 @@ cinp INP 0 20f
 set num_threads=1
 let supply = @vsupply[dc]
 let half_level = supply/2
-save INP INN OUT VG vopamp#branch
+save INP INN OUT VG emitter vopamp#branch
 
 * figures stay in the constants plot, because every analysis opens a plot of its own
 let offset = vector(255)*0
@@ -262,6 +262,145 @@ foreach fraction 0.9 -0.9
   echo "search from $fraction step: sign $sign_bit, magnitude $magnitude"
   echo "centred_residual_lsb = $&residual"
 end
+
+* codes held across temperature
+* The inputs are shorted and each code is searched at its own temperature, then read with CMPM low and OUT
+* at that temperature's VG level at every temperature. Each temperature is set with option temp before an
+* analysis of its own, because a running analysis keeps the temperature that it started at.
+setplot const
+destroy all
+let untrimmed_at = vector(3)*0
+let step_at = vector(3)*0
+let vg_at = vector(3)*0
+let sign_at = vector(3)*0
+let code_at = vector(3)*0
+let held_offset = vector(9)*0
+let slot = 0
+alter vtrip dc = 0
+alter vstep dc = 0
+foreach temperature -40 27 125
+  option temp=$temperature
+  alter eservo gain = 0.1
+  alter vhalf dc = $&half_level
+  alter vcmpm dc = $&supply
+  alter vsign dc = 0
+  alter vcode dc = 0
+  op
+  let rise = $temperature - 27
+  let expected = 0.680 - 1.9072e-3*rise - 0.843e-6*rise*rise
+  if abs(v(emitter) - expected) > 1e-6
+    echo "error: the operating point did not run at $temperature C"
+    quit 1
+  end
+  let const.untrimmed_at[const.slot] = -(v(INP) - v(INN))*1000
+  let const.vg_at[const.slot] = v(VG)
+  setplot const
+  destroy all
+  foreach signed 127 -127
+    alter vcode dc = $signed
+    op
+    let const.step_at[const.slot] = const.step_at[const.slot] + $signed*(-(v(INP) - v(INN))*1000)/(127*254)
+    setplot const
+    destroy all
+  end
+  alter vcode dc = 0
+
+  alter eservo gain = 0
+  op
+  let high = v(OUT) gt half_level
+  set sign_bit = "$&high"
+  setplot const
+  destroy all
+  alter vsign dc = $sign_bit
+  set magnitude = 0
+  foreach weight 64 32 16 8 4 2 1
+    let trial = $magnitude + $weight
+    set candidate = "$&trial"
+    let signed_code = trial*(1 - 2*$sign_bit)
+    alter vcode dc = $&signed_code
+    op
+    let now_high = v(OUT) gt half_level
+    if now_high = $sign_bit
+      set magnitude = $candidate
+    end
+    setplot const
+    destroy all
+  end
+  let const.sign_at[const.slot] = $sign_bit
+  let const.code_at[const.slot] = $magnitude*(1 - 2*$sign_bit)
+  let slot = slot + 1
+end
+
+* each held code at every temperature, biasing state
+alter vcmpm dc = 0
+alter eservo gain = 0.1
+let slot = 0
+foreach temperature -40 27 125
+  option temp=$temperature
+  let level = vg_at[slot]
+  alter vhalf dc = $&level
+  foreach held 0 1 2
+    let held_sign = sign_at[$held]
+    let held_code = code_at[$held]
+    alter vsign dc = $&held_sign
+    alter vcode dc = $&held_code
+    op
+    if abs(v(OUT) - level) > 0.05
+      echo "error: servo did not hold OUT at the VG level at $temperature C"
+      quit 1
+    end
+    let const.held_offset[3*$held + const.slot] = -(v(INP) - v(INN))*1000
+    setplot const
+    destroy all
+  end
+  let slot = slot + 1
+end
+if maximum(abs(held_offset)) > 50 or maximum(abs(untrimmed_at)) > 50 or minimum(abs(step_at)) < 0.01
+  echo "error: servo left its operating point"
+  quit 1
+end
+
+* signed residual of each held code away from its own temperature
+let celsius = vector(3)
+let celsius[0] = -40
+let celsius[1] = 27
+let celsius[2] = 125
+let worst_drift = 0
+foreach held 0 1 2
+  let code = code_at[$held]
+  let first = held_offset[3*$held]
+  let second = held_offset[3*$held + 1]
+  let third = held_offset[3*$held + 2]
+  let searched = celsius[$held]
+  echo "code $&code from $&searched C: $&first, $&second and $&third mV at -40, 27 and 125 C"
+  foreach read 0 1 2
+    if $read ne $held
+      let drift = held_offset[3*$held + $read]
+      echo "offset_drift_mv = $&drift"
+      if abs(drift) > abs(worst_drift)
+        let worst_drift = drift
+      end
+    end
+  end
+end
+echo "offset_drift_worst_mv = $&worst_drift"
+
+* threshold part as the intercept of a line through the untrimmed offset against the trim step
+* The step is a width ratio, so it scales with I/gm exactly as the part of the offset that a held code
+* follows. It grows only about 1.3 times from -40 to 125 C against 1.7 for n kT/q, so a line in absolute
+* temperature would misplace the intercept.
+let centre = mean(step_at)
+let slope = mean((step_at - centre)*(untrimmed_at - mean(untrimmed_at)))/mean((step_at - centre)*(step_at - centre))
+let threshold = mean(untrimmed_at) - slope*centre
+let first = untrimmed_at[0]
+let second = untrimmed_at[1]
+let third = untrimmed_at[2]
+echo "untrimmed: $&first, $&second and $&third mV at -40, 27 and 125 C"
+let first = step_at[0]
+let second = step_at[1]
+let third = step_at[2]
+echo "step: $&first, $&second and $&third mV at -40, 27 and 125 C"
+echo "threshold_offset_mv = $&threshold"
 quit 0
 .endc
 .end
