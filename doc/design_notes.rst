@@ -111,6 +111,28 @@ Trim step error at the carries
    0.3 LSB at 3 sigma would take 150 to 190 um2 a finger, so the fingers were not resized and the row is
    in the pending list.
 
+Offset drift of a held code
+   The trim testbench searches a code with the inputs shorted at -40, 27 and 125 C and reads each held
+   code at the other two temperatures in the biasing state. Over 16 samples the largest residual has 3 sigma
+   bounds of -1.97 to 1.59 mV at tt, -2.00 to 1.64 mV at ss_cold and -2.08 to 1.17 mV at ff_hot against
+   0.426 mV, nearly all from a code found at -40 C and read at 125 C. The threshold part of the untrimmed
+   offset reaches 6.5, 6.2 and 7.4 mV (3 sigma) against 0.6 mV, more than the total, because the untrimmed
+   offset of most samples falls in magnitude from -40 to 125 C while the step grows. The cause is not found,
+   and both rows are in the pending list.
+
+Trim step against temperature
+   The budget takes the held-code drift as 0.71 of the threshold part, with the step proportional to
+   absolute temperature. In the testbench the step grows only 1.28 to 1.30 times from -40 to 125 C (0.093
+   to 0.120 mV at tt), so a line of the offset against absolute temperature misplaced the threshold part
+   (3 sigma 5.0 mV at tt). The threshold part is the intercept of a line through the untrimmed offset
+   against the measured step, which predicts the held codes' residuals within about 0.1 mV.
+
+Systematic offset at ff and 125 C
+   Without mismatch the untrimmed offset at ff is -0.10, -0.12 and -0.38 mV at -40, 27 and 125 C, so the
+   code found at 125 C reads 0.24 mV at 27 C and the threshold part is 0.95 mV. The step at 125 C does not
+   follow this jump. It fits the input pair's headroom at ff_hot, which was not checked here, and it is not
+   fixed.
+
 Threshold DAC and ladder
 ------------------------
 
@@ -389,3 +411,9 @@ Crossings
    at fs and -40 C it holds VR 3.3 mV off. At ff, 125 C and high resistors the largest DAC codes leave
    saturation. Neither is fixed, and both are in the pending list. centred_residual stays within 0.53 LSB
    and the DAC leakage within 0.0065 % at every crossing that ran.
+
+Held-code figures for a statistic row
+   signoff takes a statistic only from one value a sample, so a 3 sigma row on the six held-code residuals
+   can't run. The testbench prints the six values for reading and the largest, with its sign, as the row's
+   figure. Each temperature is set with ``option temp`` before an analysis of its own, and the run stops if
+   the emitter source's level does not match its temperature.

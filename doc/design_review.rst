@@ -64,7 +64,9 @@ cut of the switch, and were worked through the same way.
      - threshold part of the untrimmed offset at most 0.6 mV, power-up temperature drawn in the model
      - opamp_trim ``untrimmed_offset_mv`` (total only, row untrimmed_offset); ``make sim TEMP=-40`` powers up
        again at -40 C with PT held; the threshold part and the model are not built yet
-     - unmet for the total: 3 sigma bounds of 16 samples up to 3.54, 3.94 and 3.64 mV at tt, ss_cold and ff_hot against 3 mV; the threshold part and the model are not built yet
+     - unmet: the total has 3 sigma bounds of 16 samples up to 3.54, 3.94 and 3.64 mV at tt, ss_cold and
+       ff_hot against 3 mV, and the threshold part (opamp_trim ``threshold_offset_mv``, row threshold_offset)
+       up to 6.54, 6.23 and 7.39 mV against 0.6 mV, listed in signoff/pending; the model is not built yet
    * - DR8
      - leakage of about 31 dumped units at ff_hot moves V_PTAT by 0.2%, which the 27 C trim can't take out
      - medium
@@ -119,8 +121,10 @@ cut of the switch, and were worked through the same way.
      - high
      - opamp_trim calibrates mismatch samples at -40, 27 and 125 C and measures each held code at the other
        temperatures, as a project row that feeds the model
-     - not built yet (pending)
-     - not built yet, listed in signoff/pending
+     - opamp_trim ``offset_drift_mv`` and ``offset_drift_worst_mv`` (row offset_drift, 0.426 mV from the
+       budget's 0.71 of the 0.6 mV threshold part)
+     - unmet: 3 sigma bounds up to 1.97, 2.00 and 2.08 mV at tt, ss_cold and ff_hot, nearly all from a code
+       found at -40 C and read at 125 C, listed in signoff/pending; the model does not take it up yet
    * - DR16
      - the cold alarm is HOT falling, which comes below the rising trip, so a rising-edge row misses it
      - medium
