@@ -23,7 +23,7 @@ cut of the switch, and were worked through the same way.
      - high
      - CMPM opens the Miller capacitor at both plates, which are parked on local replicas
      - opamp_trim ``decision_ok`` (row decision) at every corner, row residual_offset_mismatch
-     - met in the schematic: decision_ok = 1 at tt, ss_cold and ff_hot (6.5, 7.3 and 7.1 us); row residual_offset_mismatch unmet, see DR3
+     - met in the schematic: decision_ok = 1 in every one of the 16 samples at tt, ss_cold and ff_hot; row residual_offset_mismatch unmet in one sample, see DR3
    * - DR2
      - a plate parked on VG kicks the core, POR_N falls and the search restarts
      - high
@@ -36,7 +36,7 @@ cut of the switch, and were worked through the same way.
      - high
      - gain of at least 90 dB, decisions right to 0.03 mV within 8 us, residual budget 0.12 mV at 125 C
      - switch ``residual_offset_mv`` (row residual_offset) at ff_hot and both ramps, opamp_trim ``decision_ok``
-     - met without mismatch: the whole switch holds both residuals within 0.084 mV at every corner and ramp; unmet over mismatch in opamp_cal (up to 15 mV at ss_cold), listed in signoff/pending
+     - met without mismatch: the whole switch holds both residuals within 0.084 mV at every corner and ramp; over mismatch in opamp_cal 47 of 48 values within 0.15 mV, tt sample 11 at -0.217 mV, listed in signoff/pending
    * - DR4
      - a plain binary pair has its largest carry and step error at mid-scale, where offsets cluster
      - high

@@ -23,25 +23,27 @@ polarity of their own output, one biasing the PTAT core while the other is searc
 
 ## Results
 
-Figures of the sign-off run that .ci/run made on a clean clone of commit f77ce2c on 2026-12-24, all from the
-schematic. The columns tt, ss_cold and ff_hot give the least and the greatest value that the benches
-printed at each corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch
-samples they are the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where
-and Sign-off are copied from sign-off's own table of that run (`doc/results_table.py` lays the two out).
-The run ended SIGNOFF OPEN: every row that missed is listed in `signoff/pending`, and the rows of the model,
-the logic bench and the flow are not built yet.
+Figures of the sign-off run that .ci/run made on a clean clone of commit 8ab4e69 on 2026-12-24. The
+columns tt, ss_cold and ff_hot give the least and the greatest value that the benches printed at each
+corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch samples they are
+the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where and Sign-off are
+copied from sign-off's own table of that run (`doc/results_table.py` lays the two out). Both
+configurations ended SIGNOFF OPEN: every row that missed is listed in `signoff/pending`, and the rows of
+the model, the logic bench and the flow are not built yet.
+
+The switch (`signoff/lysen_trip.toml`), from the schematic:
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 |  |  | 0 | tt ramp_us=1 | met on the schematic |
 | function | at most 0 | 0 | 0 | 0 | 0 | tt ramp_us=1 | met on the schematic |
 | residual_offset | at least -0.15, at most 0.15 mV | -0.003254 to 0.006037 | -0.006342 to 0.003937 | 0.07781 to 0.08383 | 0.083828 mV | ff_hot ramp_us=1 | met on the schematic |
-| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -1.113 to 0.6754 | -15.04 to 0.5146 | -1.033 to 1.77 | -15.039 mV | ss_cold sample 15 | missed on the schematic |
+| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.2165 to 0.06088 | -0.07449 to 0.1175 | -0.1206 to 0.09037 | -0.21651 mV | tt sample 11 | missed on the schematic |
 | rdy_time | at most 400 us | 240.6 to 264.1 | 245 to 264 | 235.5 to 264.1 | 264.12 us | ff_hot ramp_us=1 | met on the schematic |
 | supply_current | at most 20 uA | 14.37 |  |  | 14.373 uA | tt ramp_us=1 | met on the schematic |
 | core_start | at most 100 us | 0 to 8.312 | 0.7727 to 11.32 | 0 to 7.086 | 11.323 us | ss_cold ramp_us=1 | met on the schematic |
-| loop_phase_margin | at least 60 deg | 68.63 | 74.96 | 89.65 | 68.629 deg | tt | met on the schematic |
-| loop_gain_margin | at least 10 dB | 17.17 | 13.07 | 49.83 | 13.072 dB | ss_cold | met on the schematic |
+| loop_phase_margin | at least 60 deg | 68.68 | 72.42 | 89.66 | 68.677 deg | tt | met on the schematic |
+| loop_gain_margin | at least 10 dB | 17.33 | 13.97 | 63.57 | 13.968 dB | ss_cold | met on the schematic |
 | trip_125 | at least -2, at most 2 C | -0.388 | 0.0496 | -0.7525 | -0.7525 C | ff_hot | met on the schematic |
 | trip_m40 | at least -2.5, at most 2.5 C | -0.4134 to -0.0399 | -1.087 to -0.7183 | 0.1879 to 0.5641 | -1.0873 C | ss_cold | met on the schematic |
 | supply_shift | at least -0.3, at most 0.3 C | 0.291 | 0.2785 | 0.3708 | 0.3708 C | ff_hot | missed on the schematic |
@@ -57,17 +59,39 @@ the logic bench and the flow are not built yet.
 | flow_violations | at most 0 |  |  |  |  |  | not measured |
 | untrimmed_offset | at least -3, at most 3 mV | -3.522 to 3.54 | -3.817 to 3.944 | -3.643 to 3.044 | 3.9441 mV | ss_cold, 3sigma of 16 samples | missed on the schematic |
 | trim_step_error | at least -0.3, at most 0.3 LSB | -5.703 to 5.583 | -7.842 to 9.28 | -4.698 to 4.637 | 9.2803 LSB | ss_cold, 3sigma of 16 samples | missed on the schematic |
-| decision | at least 1 | 1 | 1 | 1 | 1 | tt | met on the schematic |
+| decision | at least 1 | 1 | 1 | 1 | 1 | tt sample 1 | met on the schematic |
+| threshold_offset | at least -0.6, at most 0.6 mV | -5.485 to 6.538 | -5.389 to 6.231 | -4.62 to 7.389 | 7.3889 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
+| offset_drift | at least -0.426, at most 0.426 mV | -1.968 to 1.589 | -2 to 1.641 | -2.081 to 1.173 | -2.0812 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
 | dac_leakage | at least -0.02, at most 0.02 % | 0.001536 | 0.001962 | 0.006602 | 0.0066016 % | ff_hot | met on the schematic |
 | por_edges | at least 1, at most 1 | 1 | 1 | 1 | 1 | tt ramp_us=1 | met on the schematic |
 | centred_residual | at least -0.6, at most 0.6 LSB | -0.3567 to 0.4612 | -0.3724 to 0.5024 | -0.3014 to 0.4731 | 0.50236 LSB | ss_cold | met on the schematic |
+| core_shift | at most 0.1 % | 0.02715 to 0.02715 | 0.0004016 to 0.0004033 | 3.573 | 3.5734 % | ff_hot ramp_us=1 | missed on the schematic |
+
+The drawn op-amp (`signoff/opamp.toml`): DRC with no violation, LVS matched (581 devices, 16 ports),
+capacitance extracted, and the planted layout fault caught by LVS. Its row simulates the extracted op-amp
+with the swap's schematic beside it, so sign-off judges it as a schematic figure and the row stays listed:
+
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
+|---|---|---|---|---|---|---|---|
+| residual_offset | at least -0.15, at most 0.15 mV | 0.01768 | 0.05723 | 0.1047 | 0.10475 mV | ff_hot | met on the schematic |
 
 The trip rows come from the trip bench, which finds each edge from the comparator input on its own branch
 against the comparator op-amp's threshold read in the loop at the same temperature and supply (see the
-design notes, *Slow comparator in a transient trial*). The whole run took 24.7 minutes of wall time on 8 cores and 191 CPU-minutes. By bench, from the times of
-their run folders, which read a little high while the machine is loaded, opamp_trim took about 82
-CPU-minutes, switch 49, opamp_cal 20, loop 11 and thdac 1. The trip bench takes 11 to 13 CPU-minutes a
-corner in `make sim` and `signoff sim` runs, about 33 for the three corners.
+design notes, *Slow comparator in a transient trial*). The whole CI run took 15.8 minutes of wall time on 8
+cores and 113 CPU-minutes. By bench, from the times of their run folders (which read a little high while
+the machine is loaded), switch took about 36 CPU-minutes, opamp_trim 21, opamp_cal 11, loop 8, thdac 1 and
+the drawn op-amp's configuration about 2. The trip bench took 25 minutes of wall time over its three
+corners on three workers each, about 33 CPU-minutes (11 to 13 a corner in separate `make sim` and
+`signoff sim` runs).
+
+## Layout
+
+![op-amp layout](doc/opamp_layout.png)
+
+The op-amp is drawn by `layout/opamp.tcl` from the PDK's device generators (area 194,140 um2). The base
+fingers and both halves of every trim unit share one centroid in one array of pfet_01v8_lvt fingers with
+a ring of dummies. The whole switch still simulates the op-amp's schematic, because the extracted op-amp
+misses the search decision in opamp_trim (see the design notes, *Decision of the extracted op-amp*).
 
 ## Pins
 
