@@ -5,7 +5,7 @@ import concurrent.futures
 import re
 import sys
 
-from .ngspice import KIT, ROOT, Setup, SimulationError, bench_body, kit_header
+from .ngspice import ROOT, Setup, SimulationError, bench_body, kit_header, write_cells
 
 # process, resistor and capacitor corner, supply and temperature
 CROSSINGS = {
@@ -35,11 +35,7 @@ def crossing_setup(name):
     setup.folder = ROOT / "build" / "crossings" / name
     setup.folder.mkdir(parents=True, exist_ok=True)
     setup.header = kit_header(process, rescap, temp, vdd)
-    setup.cells = setup.folder / "cells.spice"
-    kit_cells = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    cells = [kit_cells, *(ROOT / "circuits" / f"{cell}.spice" for cell in
-                          ("ptat_core", "opamp", "swap", "thdac", "ladder", "outbuf"))]
-    setup.cells.write_text("".join(f'.include "{path}"\n' for path in cells))
+    setup.cells = write_cells(setup.folder / "cells.spice")
     return setup
 
 

@@ -44,6 +44,14 @@ def kit_header(process, rescap, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
+def write_cells(path):
+    """An include file of the kit's standard cells and the project's leaf cells."""
+    kit_cells = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    path.write_text("".join(f'.include "{cell}"\n' for cell in
+                            [kit_cells, *(ROOT / "circuits" / f"{name}.spice" for name in LEAF_CELLS)]))
+    return path
+
+
 class Setup:
     """Models, conditions and the cells, from signoff's environment or, for make, from the kit directly."""
 
@@ -66,10 +74,7 @@ class Setup:
             self.folder = ROOT / "build" / "runs" / self.corner
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = kit_header(process or process_of(self.corner), rescap, self.temp, self.vdd)
-            self.cells = self.folder / "cells.spice"
-            kit_cells = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-            self.cells.write_text("".join(f'.include "{path}"\n' for path in
-                                          [kit_cells, *(ROOT / "circuits" / f"{cell}.spice" for cell in LEAF_CELLS)]))
+            self.cells = write_cells(self.folder / "cells.spice")
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def deck(self, title, body):

@@ -28,6 +28,8 @@ class Session:
             raise SimulationError("the ngspice shared library is not installed")
         self.library = ctypes.CDLL(name)
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.lines = []
         self.exited = False
         self.log = open(log_path, "w")
@@ -84,8 +86,6 @@ class Session:
 
     def final_values(self):
         """Last value of every node voltage of the current plot, by node name."""
-        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
-        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
         values, index = {}, 0
         while names[index]:

@@ -20,9 +20,6 @@ POWER_UP_END = 360e-6
 RESOLUTION_C = 0.01
 # A trial starts from the settled state of an earlier trial on the same alarm level, so it only has to
 # follow a small step of temperature: within 20 us the comparator input settles to a few microvolts,
-# against about 30 uV for 0.01 C. The first trial of a branch also changes the code or the supply.
-# A trial starts from the settled state of an earlier trial on the same alarm level, so it only has to
-# follow a small step of temperature: within 20 us the comparator input settles to a few microvolts,
 # against about 30 uV for 0.01 C. The first trial of a branch also changes the code, the supply or the
 # temperature by many degrees, and a threshold trial also swaps the op-amps.
 TRIAL = 20e-6
@@ -113,7 +110,6 @@ class Trial:
     hot: bool
     toggled: bool
     reading: float
-    drift: float
     state: dict = field(repr=False)
 
 
@@ -161,7 +157,7 @@ class Trials:
                           f"{int(toggled)},{reading[-1] * 1e3:.5f},{drift * 1e6:.2f},"
                           f"{time.process_time() - started:.1f}\n")
         self.record.flush()
-        return Trial(hot[-1], toggled, reading[-1], drift, self.session.final_values())
+        return Trial(hot[-1], toggled, reading[-1], self.session.final_values())
 
 
 def threshold(trials, state, code, pt, vdd, temperature):
