@@ -32,6 +32,7 @@ crossings:
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
+DRAWN = opamp swap
 
 # parallel fingers stay one device each in the simulated netlist, with mult
 # beside m as in the schematic so that a group keeps the mismatch of its area
@@ -40,21 +41,27 @@ LAYOUT = build/layout
 # which it would take for nodes
 layout_views:
 	mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/opamp* $(LAYOUT)/drc.txt $(LAYOUT)/lvs.txt
-	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/opamp.tcl > $(LAYOUT)/draw.log 2>&1
-	LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/check.tcl > $(LAYOUT)/check.log 2>&1
-	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' $(LAYOUT)/opamp_merged.spice > $(LAYOUT)/opamp_pex.spice
+	rm -f $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell)*)
+	set -e; for cell in $(DRAWN); do \
+		LAYOUT_BUILD=$(abspath $(LAYOUT)) $(MAGIC) layout/$$cell.tcl > $(LAYOUT)/$${cell}_draw.log 2>&1; \
+		LAYOUT_BUILD=$(abspath $(LAYOUT)) LAYOUT_CELL=$$cell $(MAGIC) layout/check.tcl > $(LAYOUT)/$${cell}_check.log 2>&1; \
+		sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' $(LAYOUT)/$${cell}_merged.spice > $(LAYOUT)/$${cell}_pex.spice; \
+	done
 
 layout: layout_views
-	grep "^total" $(LAYOUT)/drc.txt
-	printf '.include %s\n' $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $(LAYOUT)/schematic.spice
-	sed 's/ \$$ .*//' circuits/opamp.spice >> $(LAYOUT)/schematic.spice
-	awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' $(LAYOUT)/opamp_lvs.spice > $(LAYOUT)/opamp_lvs_active.spice
-	cd $(LAYOUT) && netgen -batch lvs "opamp_lvs_active.spice opamp" "schematic.spice opamp" \
-		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.txt > netgen.log 2>&1
-	grep "^Final result" $(LAYOUT)/lvs.txt
-	grep -q "^total 0$$" $(LAYOUT)/drc.txt
-	grep -q "^Final result: Circuits match uniquely" $(LAYOUT)/lvs.txt
+	set -e; for cell in $(DRAWN); do \
+		grep -H "^total" $(LAYOUT)/$${cell}_drc.txt; \
+		printf '.include %s\n' $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $(LAYOUT)/$${cell}_schematic.spice; \
+		sed 's/ \$$ .*//' circuits/$$cell.spice >> $(LAYOUT)/$${cell}_schematic.spice; \
+		awk '!($$1 ~ /^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' $(LAYOUT)/$${cell}_lvs.spice > $(LAYOUT)/$${cell}_lvs_active.spice; \
+		(cd $(LAYOUT) && netgen -batch lvs "$${cell}_lvs_active.spice $$cell" "$${cell}_schematic.spice $$cell" \
+			$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $${cell}_lvs.txt > $${cell}_netgen.log 2>&1); \
+		grep -H "^Final result" $(LAYOUT)/$${cell}_lvs.txt; \
+	done
+	set -e; for cell in $(DRAWN); do \
+		grep -q "^total 0$$" $(LAYOUT)/$${cell}_drc.txt; \
+		grep -q "^Final result: Circuits match uniquely" $(LAYOUT)/$${cell}_lvs.txt; \
+	done
 
 # the picture in doc/ is a copy of this one
 layout_png: layout

@@ -314,14 +314,32 @@ Latch-up distance
 Decision of the extracted op-amp
    With the extracted op-amp in place of the schematic, opamp_trim found no output crossing within 20 us
    after the 0.03 mV input that follows the opposite full-scale state, at tt, ss_cold and ff_hot, where the
-   schematic decides in 6.5 to 7.3 us. At tt the output fell through 0.9 V only after 19.6 us and rose to
-   only 0.68 V in 20 us. The extraction adds 5.2 pF of n-well on tail, about 1.3 pF on each input and
-   about 0.65 pF on each first-stage node. Removing the capacitors on tail did not change the result, so
-   the cause is not found, and the whole switch still simulates the op-amp's schematic.
+   schematic decides in 6.5 to 7.3 us. The devices are not the cause. The netlist matches the schematic
+   finger for finger (850 base fingers a side, 64 down to 1 in the trim halves, m and mult alike), and with
+   every extracted capacitor removed the extracted op-amp falls in 3.3 us and rises in 6.2 us at tt, a little
+   faster than the schematic (3.9 and 6.5 us) because neighbouring fingers share their diffusion.
+
+   The cause is wiring capacitance on the nodes that set the decision. OUT carries 145 fF of wiring (36 fF
+   to CASN, 26 fF to VC, 22 fF to VSS), because its track runs to the port label at the left edge, rises to
+   the lower channel there and runs back to the cascode and the plate switches. Each of the 16 trim drain
+   nets carries 132 to 225 fF, mostly in its two full-height buses and its tracks in both channels, and the
+   drain switches always hold eight of them on FIRST and eight on MIRROR. An AC run at the balanced point
+   gives FIRST 1.14 pF in the schematic and 3.37 pF extracted (0.96 pF with no wiring). With the wiring
+   removed from OUT, FIRST, MIRROR and the drain nets alone, the extracted op-amp decides in 6.4 us again.
+   From there, 50 fF more on OUT makes the rise 9.7 us and 100 fF makes it 13.0 us, while 200 and 400 fF
+   more on each first-stage node make it 7.0 and 7.6 us. The decision therefore leaves room for less than
+   about 20 fF of wiring on OUT, which the present floorplan, with the cascode and the plate switches below
+   the channels and the source cascode above them, can't give. The whole switch still simulates the op-amp's
+   schematic. The figures come from ngspice runs at tt of the opamp_trim deck that ``signoff sim`` wrote for
+   the extracted op-amp, with its capacitors removed, scaled or added, and with its transients alone.
 
 Stale products
    A Tcl error in the drawing script left the previous layout in place, and the checks passed on it.
    ``make layout`` deletes its products before drawing.
+
+Lone tracks under the metal3 area rule
+   In the swap's layout, nets with one stub in the lower channel, such as VSS, got a metal3 track no longer
+   than its via pad and broke the minimum metal3 area. Every track is now at least 1 um long.
 
 Benches
 -------

@@ -1,17 +1,18 @@
 # checks run on the saved layout in a fresh session, as sign-off reads it
 cd $::env(LAYOUT_BUILD)
-load opamp
+set cell $::env(LAYOUT_CELL)
+load $cell
 
 # netlists for LVS and for simulation, capacitance only
 extract all
 ext2spice lvs
-ext2spice -o opamp_lvs.spice
+ext2spice -o ${cell}_lvs.spice
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge conservative
-ext2spice -o opamp_merged.spice
+ext2spice -o ${cell}_merged.spice
 
 # design rules
 drc style drc(full)
@@ -21,7 +22,7 @@ drc check
 drc catchup
 set errors [drc listall why]
 set count 0
-set report [open drc.txt w]
+set report [open ${cell}_drc.txt w]
 foreach {why boxes} $errors {
     incr count [llength $boxes]
     puts $report "[llength $boxes] $why"

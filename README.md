@@ -67,13 +67,14 @@ The switch (`signoff/lysen_trip.toml`), from the schematic:
 | centred_residual | at least -0.6, at most 0.6 LSB | -0.3567 to 0.4612 | -0.3724 to 0.5024 | -0.3014 to 0.4731 | 0.50236 LSB | ss_cold | met on the schematic |
 | core_shift | at most 0.1 % | 0.02715 to 0.02715 | 0.0004016 to 0.0004033 | 3.573 | 3.5734 % | ff_hot ramp_us=1 | missed on the schematic |
 
-The drawn op-amp (`signoff/opamp.toml`): DRC with no violation, LVS matched (581 devices, 16 ports),
-capacitance extracted, and the planted layout fault caught by LVS. Its row simulates the extracted op-amp
-with the swap's schematic beside it, so sign-off judges it as a schematic figure and the row stays listed:
+The drawn op-amp and swap (`signoff/opamp.toml`): DRC with no violation, LVS matched (581 devices and 16
+ports for the op-amp, 22 devices and 15 ports for the swap), capacitance extracted, and the planted layout
+fault caught by LVS. Its row simulates opamp_cal with both the op-amp and the swap extracted, in
+`signoff run signoff/opamp.toml` on the layout of this commit, which ended SIGNOFF PASS:
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
 |---|---|---|---|---|---|---|---|
-| residual_offset | at least -0.15, at most 0.15 mV | 0.01768 | 0.05723 | 0.1047 | 0.10475 mV | ff_hot | met on the schematic |
+| residual_offset | at least -0.15, at most 0.15 mV | 0.01766 | 0.05722 | 0.1045 | 0.10448 mV | ff_hot | met on the layout |
 
 The trip rows come from the trip bench, which finds each edge from the comparator input on its own branch
 against the comparator op-amp's threshold read in the loop at the same temperature and supply (see the
@@ -90,8 +91,12 @@ corners on three workers each, about 33 CPU-minutes (11 to 13 a corner in separa
 
 The op-amp is drawn by `layout/opamp.tcl` from the PDK's device generators (area 194,140 um2). The base
 fingers and both halves of every trim unit share one centroid in one array of pfet_01v8_lvt fingers with
-a ring of dummies. The whole switch still simulates the op-amp's schematic, because the extracted op-amp
-misses the search decision in opamp_trim (see the design notes, *Decision of the extracted op-amp*).
+a ring of dummies. The swap is drawn by `layout/swap.tcl` in the same way, pfets in one well above a
+channel and nfets below it, one device for each switch (area 2,637 um2). Both are extracted with
+capacitance only, and opamp_cal is signed off on both extracted netlists. The whole switch still simulates
+the schematics of both, because the extracted op-amp misses the search decision in opamp_trim: its output
+and first-stage nodes carry more wiring than the decision allows (see the design notes, *Decision of the
+extracted op-amp*).
 
 ## Pins
 
@@ -116,9 +121,9 @@ at tt and is written by `make table` from block simulations.
 | `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac |
 | `lysentrip/trip.py` | the trip bench, a command bench of the sign-off configuration |
 | `lysentrip/` | trip measurement, production trim, code table generator, switch figures, crossings |
-| `layout/` | the op-amp's layout as a Magic Tcl script from the PDK's device generators, its checks and its picture |
+| `layout/` | the op-amp's and the swap's layouts as Magic Tcl scripts from the PDK's device generators, their checks and the op-amp's picture |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations of the switch (`lysen_trip.toml`) and of the drawn op-amp (`opamp.toml`), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the switch (`lysen_trip.toml`) and of the drawn op-amp and swap (`opamp.toml`), the locked limits and the pending list |
 | `doc/` | design review, design notes and the picture of the op-amp's layout |
 
 ## Set-up and use
@@ -137,10 +142,10 @@ rising trip of the 125 C code at 1.7 and 1.9 V. With TEMP set, the switch is pow
 again at TEMP with PT held before the trips are found. It is the trip bench of the sign-off configuration
 and takes about 8 minutes of wall time and 11 CPU-minutes at tt on three workers.
 `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and both residual
-offsets. `make layout` draws the op-amp, extracts it with capacitance only, and runs DRC in Magic and LVS
-in netgen against `circuits/opamp.spice`. The drawn op-amp is signed off in `signoff/opamp.toml`, which
-also simulates opamp_cal on its extracted netlist. The whole switch still simulates the op-amp's
-schematic. `make crossings` runs the shortest benches at the crossings of the specification's ranges,
+offsets. `make layout` draws the op-amp and the swap, extracts them with capacitance only, and runs DRC in Magic
+and LVS in netgen against `circuits/opamp.spice` and `circuits/swap.spice`. Both are signed off in
+`signoff/opamp.toml`, which also simulates opamp_cal on their extracted netlists. The whole switch still
+simulates their schematics. `make crossings` runs the shortest benches at the crossings of the specification's ranges,
 once and outside CI (see the design notes). The test command, which CI runs, is
 
 ```
