@@ -95,11 +95,48 @@ Gain in the biasing position
    so the low gain does not move the residual yet. The fix belongs to the op-amp's bias and is not made.
 
 Slow decision from the rail
-   With the switch's CMPO load, tt sample 11 of the calibration testbench kept magnitude 15 and a residual
-   of -0.217 mV. At the trial of magnitude 16 the first stage settled within 2 us, but OUT fell only from
-   1.70 to 1.18 V in the 10 us cycle and was read high, although every smaller trial then read low. The
-   output stage leaves the rail slowly when the net input is below one step. The trim testbench's decision
-   test does not see this, because its output carries 20 fF in place of the swap, CMPO and the inverter.
+   With the switch's CMPO load, tt sample 11 of the calibration testbench keeps magnitude 15 and a residual
+   of -0.217 mV, also with the swap's output gates on an lvt pfet of L=2 and its drive gates on a standard
+   nfet. At the trial of magnitude 16 the first stage settles within 2 us and OUT leaves the upper rail to
+   1.45 V in the same 2 us. From there OUT is in its linear range, falls with a time constant of about 26 us
+   towards 0.70 V and reaches only 1.21 V at the end of the cycle, so the trial is read high. The first CMPO
+   inverter switches at 0.80 V, so at the 99.6 dB that the testbench measures in the comparing position the
+   net input of that trial is about 1 uV. The rail itself costs under 2 us of the cycle.
+
+Carry gap behind a wrong decision
+   The same sample, run again with a 100 us clock and every time of the calibration testbench scaled by ten
+   (schematic), crosses the inverter threshold 52 us into the trial of magnitude 16, keeps that magnitude
+   and gives +0.042 mV. The step from magnitude 15 to 16 is therefore 0.258 mV, or 2.6 steps, which is the
+   threshold mismatch of the 31 fingers moved at that carry. A decision within the 0.03 mV that the
+   residual budget allows costs one step where the steps are even, but the whole gap at such a carry, so
+   the residual row follows the carry gaps and not the speed of the output stage. No change of the output
+   stage resolves 1 uV within a 10 us cycle. Even a correct decision leaves the gap less half a step when the
+   offset falls inside a gap wider than 2 steps.
+
+Larger pair fingers
+   The plan names a larger finger as the remedy if the carries reach the residual. Every finger of the input
+   pair (the fixed base, the trim units and the half-LSB unit) was lengthened at W=0.42, which keeps the
+   width ratios and the step and lowers each finger's threshold mismatch by the square root of its area. Both
+   attempts keep all 48 residuals within 0.15 mV but slow the search decision at ss_cold past 8 us, where
+   the trim testbench's decision row fails, so neither is kept. The figures come from the schematic.
+
+   ======= ===================== ============================ =========================================
+   Finger  Residual tt (mV)      Residual ss_cold, ff_hot     Decision at ss_cold
+   ======= ===================== ============================ =========================================
+   L=2     -0.217                within in the sign-off run    row met
+   L=8     0.072                 0.066, -0.141                 7.45 to 12.8 us, 10 of 16 over 8 us
+   L=4     0.142                 -0.107, 0.090                 6.25 to 8.24 us, 2 of 16 over 8 us
+   ======= ===================== ============================ =========================================
+
+   The residuals are the worst of 16 samples at each corner, from
+   ``signoff sim signoff/lysen_trip.toml opamp_cal --corner CORNER -j 2`` for tt, ss_cold and ff_hot, and
+   the decision times from ``signoff sim signoff/lysen_trip.toml opamp_trim --corner ss_cold -j 2``. With
+   L=8 the other rows of the trim testbench at ss_cold move as follows: the untrimmed offset from 3.94 to
+   3.78 mV, the trim step error from 9.28 to 4.21 LSB, the threshold part from 6.23 to 6.05 mV and the
+   held-code drift from 2.00 to 2.05 mV (3 sigma), and the drift also rises at tt and ff_hot, from 1.97 to
+   2.03 mV and from 2.08 to 2.11 mV. With L=4 at ss_cold they are 3.98 mV, 6.10 LSB, 6.27 mV and 1.87 mV. The
+   untrimmed offset hardly falls, so the pair's threshold mismatch is not its main part. Why the larger
+   gate area slows the decision at ss_cold is not found yet.
 
 Trim step error at the carries
    The step error at the carries comes from the threshold mismatch of the moved fingers and has no

@@ -141,7 +141,8 @@ cut of the switch, and were worked through the same way.
        samples (row decision)
      - fixed in the testbench: no follower and no oscillation, and two runs of ss_cold sample 15 agree
        (-0.0745 mV). Row residual_offset_mismatch has 47 of 48 values within 0.15 mV; tt sample 11 gives
-       -0.217 mV from a trial read while OUT was still leaving the rail, listed in signoff/pending. The
+       -0.217 mV from a trial about 1 uV from its trip just above a carry gap of 2.6 steps, listed in
+       signoff/pending. The
        op-amp's gain in its biasing position is 47 to 59 dB against the 90 dB budget. decision_ok is judged
        over the 16 samples at every corner
    * - DR18
