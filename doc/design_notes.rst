@@ -221,11 +221,16 @@ Whole switch
 ------------
 
 Core current against the alarm state
-   At ff_hot the switch testbench's core drop is 72.20 mV with the 135 C code (HOT low) and 69.62 mV with
-   the largest code and the -50 C code (HOT high), 3.57 % apart against the 0.1 % budget. Two trip trials at
-   ff_hot at 123.8 C with the 125 C code, one on each alarm level, put the core drop at 71.99 and 71.97 mV,
-   so the shift follows V_PTAT far above V_BE more than HOT itself. The path is not found yet, and the row
-   core_shift is in the pending list.
+   At ff_hot the switch testbench's core drop fell 3.57 % whenever the comparator's output was high. Trials
+   of the front end at 125 C with code 0 and code 511 reproduced it (V(VBE) - V(VR) of 0.085 against
+   2.66 mV), and the same shift followed the comparator op-amp's input alone when V_PTAT was taken off the
+   swap. The path was the swap's off gates between the comparator op-amp's output (at 1.72 V on CMPO) and
+   VG. Their shortest lvt pfet, with its gate at VDD and its source 80 mV below it, leaks 0.2 uA at ff_hot
+   against 0.17 nA at tt, and the biasing op-amp had to absorb that current on VG. The drive gates are now
+   a standard nfet alone, because VG stays within 0.4 to 0.6 V, and the output and input gates have an lvt
+   pfet of L=2 and L=1. The two trials then differ by 0.023 mV, and the switch testbench gives
+   core_shift_pct 0.033 at ff_hot (``signoff sim signoff/lysen_trip.toml switch --corner ff_hot``,
+   schematic).
 
 Core kick on a large code change
    When TH steps from 511 to a small code, the core current dips by about 11 to 17 % for a few

@@ -151,11 +151,11 @@ cut of the switch, and were worked through the same way.
      - every source on VG and VC keeps 100 mV over its saturation voltage, and the op-amp's gain is met in
        its biasing position, or the op-amps get a bias that the biasing one does not drive
      - switch ``core_shift_pct`` (row core_shift), trip ``hysteresis_125_c`` at ff_hot
-     - unmet at ff_hot: core_shift_pct 3.57 % against 0.1 (0.027 at tt, 0.0004 at ss_cold), listed in
-       signoff/pending; the circuit is not changed yet. In two trip trials at ff_hot at 123.8 C with the
-       125 C code, one on each alarm level, V(R_bias) differs by only 0.03 %, so the 3.57 % follows the
-       large codes of the switch testbench (V_PTAT far above V_BE) more than the alarm state.
-       hysteresis_125_c is 1.07 C at ff_hot
+     - core_shift met: the shift came from the swap's off lvt pfets leaking 0.2 uA into VG at ff_hot, and
+       with the swap's gates rebuilt core_shift_pct is 0.033 % at ff_hot (switch testbench at ff_hot, schematic;
+       0.027 % at tt and 0.0004 % at ss_cold in the last sign-off run). The source headroom is unmet: the
+       loop bench's operating point puts the unit sources 9 to 41 mV below saturation at every corner, and the
+       biasing op-amp's gain stays 47 to 59 dB, both listed in signoff/pending
    * - DR19
      - no trip row has a figure, because a trip trial cost about 100 s
      - high
