@@ -140,9 +140,9 @@ cut of the switch, and were worked through the same way.
      - opamp_cal ``residual_offset_mv`` (row residual_offset_mismatch), opamp_trim ``decision_ok`` over the
        samples (row decision)
      - fixed in the testbench: no follower and no oscillation, and two runs of ss_cold sample 15 agree
-       (-0.0745 mV). Row residual_offset_mismatch has 47 of 48 values within 0.15 mV; tt sample 11 gives
-       -0.217 mV from a trial about 1 uV from its trip just above a carry gap of 2.6 steps, listed in
-       signoff/pending. The
+       (-0.0745 mV). Row residual_offset_mismatch has 46 of 48 values within 0.15 mV in the sign-off run of
+       67ac037; tt sample 11 gives -0.217 mV from a trial about 1 uV from its trip just above a carry gap of
+       2.6 steps, and ff_hot sample 13 gives 0.205 mV, not traced yet, both listed in signoff/pending. The
        op-amp's gain in its biasing position is 47 to 59 dB against the 90 dB budget. decision_ok is judged
        over the 16 samples at every corner
    * - DR18
@@ -152,9 +152,9 @@ cut of the switch, and were worked through the same way.
        its biasing position, or the op-amps get a bias that the biasing one does not drive
      - switch ``core_shift_pct`` (row core_shift), trip ``hysteresis_125_c`` at ff_hot
      - core_shift met: the shift came from the swap's off lvt pfets leaking 0.2 uA into VG at ff_hot, and
-       with the swap's gates rebuilt core_shift_pct is 0.033 % at ff_hot (switch testbench at ff_hot, schematic;
-       0.027 % at tt and 0.0004 % at ss_cold in the last sign-off run). The source headroom is unmet: the
-       loop bench's operating point puts the unit sources 9 to 41 mV below saturation at every corner, and the
+       with the swap's gates rebuilt core_shift_pct is 0.00005, 0.0004 and 0.033 % at tt, ss_cold and ff_hot
+       (sign-off run of 67ac037, schematic). The source headroom is unmet: operating points of the loop
+       testbench's deck put the unit sources 9 to 41 mV below saturation at every corner, and the
        biasing op-amp's gain stays 47 to 59 dB, both listed in signoff/pending
    * - DR19
      - no trip row has a figure, because a trip trial cost about 100 s

@@ -23,13 +23,13 @@ polarity of their own output, one biasing the PTAT core while the other is searc
 
 ## Results
 
-Figures of the sign-off run that .ci/run made on a clean clone of commit 8ab4e69 on 2026-12-24. The
+Figures of the sign-off run that .ci/run made on a clean clone of commit 67ac037 on 2026-12-24. The
 columns tt, ss_cold and ff_hot give the least and the greatest value that the benches printed at each
 corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch samples they are
 the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where and Sign-off are
-copied from sign-off's own table of that run (`doc/results_table.py` lays the two out). Both
-configurations ended SIGNOFF OPEN: every row that missed is listed in `signoff/pending`, and the rows of
-the model, the logic bench and the flow are not built yet.
+copied from sign-off's own table of that run (`doc/results_table.py` lays the two out). The switch's
+configuration ended SIGNOFF OPEN: every row that missed is listed in `signoff/pending`, and the rows of
+the model, the logic bench and the flow are not built yet. The drawn cells' configuration ended SIGNOFF PASS.
 
 The switch (`signoff/lysen_trip.toml`), from the schematic:
 
@@ -37,17 +37,17 @@ The switch (`signoff/lysen_trip.toml`), from the schematic:
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 |  |  | 0 | tt ramp_us=1 | met on the schematic |
 | function | at most 0 | 0 | 0 | 0 | 0 | tt ramp_us=1 | met on the schematic |
-| residual_offset | at least -0.15, at most 0.15 mV | -0.003254 to 0.006037 | -0.006342 to 0.003937 | 0.07781 to 0.08383 | 0.083828 mV | ff_hot ramp_us=1 | met on the schematic |
-| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.2165 to 0.06088 | -0.07449 to 0.1175 | -0.1206 to 0.09037 | -0.21651 mV | tt sample 11 | missed on the schematic |
+| residual_offset | at least -0.15, at most 0.15 mV | -0.003526 to 0.006026 | -0.007689 to 0.003925 | 0.07656 to 0.08464 | 0.084639 mV | ff_hot ramp_us=1 | met on the schematic |
+| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.2165 to 0.06087 | -0.07471 to 0.1175 | -0.1209 to 0.2052 | -0.21652 mV | tt sample 11 | missed on the schematic |
 | rdy_time | at most 400 us | 240.6 to 264.1 | 245 to 264 | 235.5 to 264.1 | 264.12 us | ff_hot ramp_us=1 | met on the schematic |
-| supply_current | at most 20 uA | 14.37 |  |  | 14.373 uA | tt ramp_us=1 | met on the schematic |
-| core_start | at most 100 us | 0 to 8.312 | 0.7727 to 11.32 | 0 to 7.086 | 11.323 us | ss_cold ramp_us=1 | met on the schematic |
-| loop_phase_margin | at least 60 deg | 68.68 | 72.42 | 89.66 | 68.677 deg | tt | met on the schematic |
-| loop_gain_margin | at least 10 dB | 17.33 | 13.97 | 63.57 | 13.968 dB | ss_cold | met on the schematic |
-| trip_125 | at least -2, at most 2 C | -0.388 | 0.0496 | -0.7525 | -0.7525 C | ff_hot | met on the schematic |
-| trip_m40 | at least -2.5, at most 2.5 C | -0.4134 to -0.0399 | -1.087 to -0.7183 | 0.1879 to 0.5641 | -1.0873 C | ss_cold | met on the schematic |
-| supply_shift | at least -0.3, at most 0.3 C | 0.291 | 0.2785 | 0.3708 | 0.3708 C | ff_hot | missed on the schematic |
-| hysteresis_125 | at least 0.5, at most 2 C | 1.081 | 1.111 | 1.072 | 1.0718 C | ff_hot | met on the schematic |
+| supply_current | at most 20 uA | 14.37 to 14.37 |  |  | 14.372 uA | tt ramp_us=1 | met on the schematic |
+| core_start | at most 100 us | 0 to 7.46 | 0.7984 to 10.23 | 0 to 6.577 | 10.228 us | ss_cold ramp_us=1 | met on the schematic |
+| loop_phase_margin | at least 60 deg | 68.45 | 74.95 | 84.87 | 68.447 deg | tt | met on the schematic |
+| loop_gain_margin | at least 10 dB | 17.35 | 13.21 | 49.76 | 13.21 dB | ss_cold | met on the schematic |
+| trip_125 | at least -2, at most 2 C | -0.3866 | 0.0492 | -0.7292 | -0.7292 C | ff_hot | met on the schematic |
+| trip_m40 | at least -2.5, at most 2.5 C | -0.4135 to -0.04 | -1.087 to -0.7182 | 0.187 to 0.5642 | -1.0873 C | ss_cold | met on the schematic |
+| supply_shift | at least -0.3, at most 0.3 C | 0.2855 | 0.2778 | 0.3455 | 0.3455 C | ff_hot | missed on the schematic |
+| hysteresis_125 | at least 0.5, at most 2 C | 1.075 | 1.103 | 1.067 | 1.0674 C | ff_hot | met on the schematic |
 | trip_error_model | at least -1.5, at most 1.5 C |  |  |  |  |  | not measured |
 | trip_error_model_cold | at least -2, at most 2 C |  |  |  |  |  | not measured |
 | trip_error_stretch | at least -0.75, at most 0.75 C |  |  |  |  |  | not measured (stretch) |
@@ -65,25 +65,20 @@ The switch (`signoff/lysen_trip.toml`), from the schematic:
 | dac_leakage | at least -0.02, at most 0.02 % | 0.001536 | 0.001962 | 0.006602 | 0.0066016 % | ff_hot | met on the schematic |
 | por_edges | at least 1, at most 1 | 1 | 1 | 1 | 1 | tt ramp_us=1 | met on the schematic |
 | centred_residual | at least -0.6, at most 0.6 LSB | -0.3567 to 0.4612 | -0.3724 to 0.5024 | -0.3014 to 0.4731 | 0.50236 LSB | ss_cold | met on the schematic |
-| core_shift | at most 0.1 % | 0.02715 to 0.02715 | 0.0004016 to 0.0004033 | 3.573 | 3.5734 % | ff_hot ramp_us=1 | missed on the schematic |
+| core_shift | at most 0.1 % | 4.693e-05 to 4.724e-05 | 0.0004025 to 0.0004076 | 0.03273 to 0.03273 | 0.032727 % | ff_hot ramp_us=100 | met on the schematic |
 
 The drawn op-amp and swap (`signoff/opamp.toml`): DRC with no violation, LVS matched (581 devices and 16
 ports for the op-amp, 22 devices and 15 ports for the swap), capacitance extracted, and the planted layout
 fault caught by LVS. Its row simulates opamp_cal with both the op-amp and the swap extracted, in
-`signoff run signoff/opamp.toml` on the layout of this commit, which ended SIGNOFF PASS:
+the same CI run, where `signoff run signoff/opamp.toml` ended SIGNOFF PASS (extracted layout):
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
 |---|---|---|---|---|---|---|---|
-| residual_offset | at least -0.15, at most 0.15 mV | 0.01766 | 0.05722 | 0.1045 | 0.10448 mV | ff_hot | met on the layout |
+| residual_offset | at least -0.15, at most 0.15 mV | 0.01766 | 0.05722 | 0.1045 | 0.10448 mV | ff_hot | met |
 
 The trip rows come from the trip bench, which finds each edge from the comparator input on its own branch
 against the comparator op-amp's threshold read in the loop at the same temperature and supply (see the
-design notes, *Slow comparator in a transient trial*). The whole CI run took 15.8 minutes of wall time on 8
-cores and 113 CPU-minutes. By bench, from the times of their run folders (which read a little high while
-the machine is loaded), switch took about 36 CPU-minutes, opamp_trim 21, opamp_cal 11, loop 8, thdac 1 and
-the drawn op-amp's configuration about 2. The trip bench took 25 minutes of wall time over its three
-corners on three workers each, about 33 CPU-minutes (11 to 13 a corner in separate `make sim` and
-`signoff sim` runs).
+design notes, *Slow comparator in a transient trial*). The whole CI run took 16.9 minutes of wall time on 8 cores and 122 CPU-minutes (user 119.7, system 2.3). The time of each bench was not measured again in that run. In the earlier run of 8ab4e69 (15.8 minutes and 113 CPU-minutes in all), from the times of their run folders (which read a little high while the machine is loaded), switch took about 36 CPU-minutes, opamp_trim 21, opamp_cal 11, loop 8, thdac 1 and the drawn op-amp's configuration about 2. The trip bench took 25 minutes of wall time over its three corners on three workers each, about 33 CPU-minutes (11 to 13 a corner in separate `make sim` and `signoff sim` runs).
 
 ## Layout
 
