@@ -114,8 +114,9 @@ Carry gap behind a wrong decision
    offset falls inside a gap wider than 2 steps.
 
 Larger pair fingers
-   The plan names a larger finger as the remedy if the carries reach the residual. Every finger of the input
-   pair (the fixed base, the trim units and the half-LSB unit) was lengthened at W=0.42, which keeps the
+   The architecture's budgets (Operating point and budgets, trim step error) name a larger finger as the
+   remedy if the carries reach the residual. Every finger of the input pair (the fixed base, the trim units
+   and the half-LSB unit) was lengthened at W=0.42, which keeps the
    width ratios and the step and lowers each finger's threshold mismatch by the square root of its area. Both
    attempts keep all 48 residuals within 0.15 mV but slow the search decision at ss_cold past 8 us, where
    the trim testbench's decision row fails, so neither is kept. The figures come from the schematic.
