@@ -39,7 +39,7 @@ set num_threads=1
 op
 
 * the operating point must be the switch's: core started at its PTAT drop, VR held near VBE, POR_N high
-* In the switch the core drop is 54.4 mV at 27 C and PTAT with HOT low, and 3.6% lower with HOT high at ff_hot.
+* In the switch the core drop is 54.4 mV at 27 C and PTAT, with either alarm state.
 let core_mv = 1000*(v(vr)-v(xcore.e8))
 let expected_mv = 54.4*(v(die) + 273.15)/300.15
 let vr_vbe_mv = 1000*(v(vr)-v(vbe))
@@ -59,6 +59,20 @@ if porn < 0.5*v(vdd)
   echo "error: POR_N is low in the operating point"
   quit 1
 end
+
+* headroom of the sources on VG and VC, DAC at code 0
+let headroom = 10
+set tightest = none
+foreach device xcore.xm1 xcore.xm2 xcore.xmc xcore.xm1c xcore.xm2c xcore.xmcc xbias.xtail1 xbias.xtail2 xbias.xsrc xbias.xsrcc xbias.xrep1 xbias.xrep1c xbias.xrep3 xbias.xrep3c xcompare.xtail1 xcompare.xtail2 xcompare.xrep1 xcompare.xrep1c xcompare.xrep3 xcompare.xrep3c xdac.xbase1.xlower.xm5 xdac.xbase1.xcascode xdac.xhys20 xdac.xhys_cascode xdac.xshunt5_lower.xm5 xdac.xpt5_cascode
+  let margin = abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < headroom
+    let headroom = margin
+    set tightest = $device
+  end
+end
+let source_headroom_mv = 1000*headroom
+echo "tightest source on VG or VC: $tightest"
+echo "source_headroom_mv = $&source_headroom_mv"
 
 alter @vinj[acmag] = 1
 ac dec 20 1 1g

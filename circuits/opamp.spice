@@ -153,7 +153,7 @@ xclampb VDD CLAMP MIRROR VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.7
 
 * second stage
 xsrc source VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1 uA
-xsrcc OUT VC source VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide cascode leaves the unit more drain voltage
+xsrcc OUT VC source VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide and short, so the unit keeps 100 mV over saturation at ss_cold
 xcasc OUT CASN drive VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode for gain
 xdrive1 drive FIRST VSS opamp_load4 $ load finger density
 xdrive2 drive FIRST VSS opamp_load4
@@ -166,13 +166,13 @@ xdrive8 drive FIRST VSS opamp_load4
 
 * replicas and bias
 xrep1 rep1s VG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
-xrep1c CLAMP VC rep1s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep1c CLAMP VC rep1s VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclamp CLAMP CLAMP BALANCE VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 32 clamp fingers
 xbal BALANCE BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near the load density
 xrep2 VGREP BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvgrep VGREP VGREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ density of the unit source on VG
-xrep3 rep3s VG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep3c CASN VC rep3s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep3 rep3s VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA lifts CASN, so the drivers keep 100 mV over saturation
+xrep3c CASN VC rep3s VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasn CASN CASN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode lifts CASN above the drive level
 
 * miller capacitor with a switch at each plate

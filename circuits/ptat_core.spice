@@ -17,20 +17,26 @@ xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53
 xrb3 rb2 rb3 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
 xrb4 rb3 e8 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
 
+* decoupling of VBE
+* The comparator's input pair couples a code change's V_PTAT step onto VBE through about 2 pF of gate
+* and well, which emptied the core for a microsecond.
+xcdec VBE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF against the pair's coupling
+
 * core sources
 xm1 s1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, L=4 for mirror match
-xm1c VBE VC s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode
+xm1c VBE VC s1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so its low gate drive leaves the unit 100 mV over saturation at ss_cold
 xm2 s2 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, L=4 for mirror match
-xm2c VR VC s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode
+xm2c VR VC s2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 
 * copy of the core current
 xmc sc VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=16 for a quarter of the unit current
-xmcc copy VC sc VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit cascode
+xmcc copy VC sc VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 xmna copy copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=8 for mirror match at 0.25 uA
 
 * cascode bias
-xmnv VC copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of the copy
-xmx1 x1 VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=32 in two halves leaves the unit about 0.25 V of drain swing
+xmnv VC copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two mirrors of the copy, so VC sits about 0.2 V lower
+xmnv2 VC copy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmx1 x1 VC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=32 in two halves
 xmx2 VC VC x1 VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second half of the long diode
 
 * start-up

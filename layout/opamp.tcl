@@ -223,12 +223,12 @@ set pstart $x
 set x [expr {$x + 2.5}]
 device pfet_01v8 1 4 2 VG tail VDD
 device pfet_01v8 1 4 1 VG source VDD
-device pfet_01v8 4 2 1 VC OUT source
+device pfet_01v8 4 1 1 VC OUT source
 device pfet_01v8 0.42 16 1 VG rep1s VDD
-device pfet_01v8 0.42 1 1 VC CLAMP rep1s
+device pfet_01v8 4 1 1 VC CLAMP rep1s
 device pfet_01v8 0.42 16 1 VGREP VGREP VDD
-device pfet_01v8 0.42 16 1 VG rep3s VDD
-device pfet_01v8 0.42 1 1 VC CASN rep3s
+device pfet_01v8 1 16 1 VG rep3s VDD
+device pfet_01v8 4 1 1 VC CASN rep3s
 device pfet_01v8 0.42 0.15 1 CMPM plate2 OUT
 device pfet_01v8 0.42 0.15 1 CMPMB plate2 VGREP
 foreach u $units {
