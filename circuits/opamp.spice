@@ -166,8 +166,8 @@ xdrive8 drive FIRST VSS opamp_load4
 
 * replicas and bias
 xrep1 rep1s VG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
-xrep1c CLAMP VC rep1s VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclamp CLAMP CLAMP BALANCE VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 32 clamp fingers
+xrep1c CLAMP VC rep1s VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its gate drive leaves xrep1 100 mV over saturation at ss_cold
+xclamp CLAMP CLAMP BALANCE VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 64 clamp fingers keep CLAMP low enough for the replica's headroom
 xbal BALANCE BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near the load density
 xrep2 VGREP BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvgrep VGREP VGREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ density of the unit source on VG

@@ -225,7 +225,7 @@ device pfet_01v8 1 4 2 VG tail VDD
 device pfet_01v8 1 4 1 VG source VDD
 device pfet_01v8 4 1 1 VC OUT source
 device pfet_01v8 0.42 16 1 VG rep1s VDD
-device pfet_01v8 4 1 1 VC CLAMP rep1s
+device pfet_01v8 4 1 2 VC CLAMP rep1s
 device pfet_01v8 0.42 16 1 VGREP VGREP VDD
 device pfet_01v8 1 16 1 VG rep3s VDD
 device pfet_01v8 4 1 1 VC CASN rep3s
@@ -306,7 +306,7 @@ device nfet_01v8 2.5 0.5 1 CLAMP VDD FIRST
 device nfet_01v8 2.5 0.5 1 CLAMP VDD MIRROR
 device nfet_01v8 2.5 0.5 32 FIRST drive VSS
 device nfet_01v8 10 4 1 CASN OUT drive
-device nfet_01v8 2.5 0.5 32 CLAMP CLAMP BALANCE
+device nfet_01v8 2.5 0.5 64 CLAMP CLAMP BALANCE
 device nfet_01v8 2.5 0.5 4 BALANCE BALANCE VSS
 device nfet_01v8 2.5 0.5 4 BALANCE VGREP VSS
 device nfet_01v8 0.42 8 1 CASN CASN VSS
