@@ -82,16 +82,21 @@ def figures(table, ramp_us, vdd):
     results["core_shift_pct"] = max(abs(value / reference - 1) for value in low + high) * 100
 
     # settling after each code change: the core within 1% of its held value, and HOT at its last edge
-    settles = []
+    # the kick is the core's largest excursion outside the band between the held values before and after
+    settles, kicks = [], []
     for index in range(1, len(PHASES)):
         change, end = t_phase + (index - 1) * HOLD, t_phase + index * HOLD
         phase = (time >= change) & (time <= end - 1e-6)
+        lower, upper = sorted((held[index - 1], held[index]))
+        outside = numpy.maximum(lower - core[phase], core[phase] - upper)
+        kicks.append(max(float(numpy.max(outside)), 0.0) / held[index - 1] * 100)
         core_settle = measure.settle_after(time[phase], core[phase], held[index], 0.01, change)
         levels = hot[phase] > vdd / 2
         flips = numpy.flatnonzero(levels[1:] != levels[:-1])
         hot_settle = time[phase][flips[-1] + 1] - change if flips.size else 0.0
         settles.append(max(core_settle, hot_settle))
     results["code_settle_us"] = max(settles) * 1e6
+    results["code_kick_pct"] = max(kicks)
     results["por_edges"] = measure.rising_edges(time, column("v(xdut.xafe.porn)"), vdd)
     return results, errors
 

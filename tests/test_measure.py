@@ -2,6 +2,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 from lysentrip import measure, spicedata, switch, trim
@@ -54,6 +55,7 @@ def test_vdd_trace_ending_at_exactly_1p7():
     assert results["por_edges"] == 1
     assert results["core_shift_pct"] == pytest.approx(0.0, abs=1e-9)
     assert results["code_settle_us"] == pytest.approx(0.0, abs=0.6)
+    assert results["code_kick_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_core_shift_and_settling_after_a_code_change():
@@ -62,6 +64,22 @@ def test_core_shift_and_settling_after_a_code_change():
     assert errors == []
     assert results["core_shift_pct"] == pytest.approx(4.0, abs=0.01)
     assert results["code_settle_us"] == pytest.approx(2.85, abs=0.5)
+    # a move between the two held levels is no kick
+    assert results["code_kick_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_kick_after_a_code_change():
+    # the core empties to 40% of its current for 2 us right after the first code change
+    table = spicedata.read_table(CASES / "switch_ss_cold.dat")
+    time = spicedata.column(table, "time")
+    core = spicedata.column(table, "v(xdut.xafe.vr)") - spicedata.column(table, "v(xdut.xafe.xcore.e8)")
+    change = measure.ramp_t0(1e-6, 1.7) + switch.STOP_AFTER_T0 + 10e-6
+    inside = (time > change + 0.2e-6) & (time < change + 2.2e-6)
+    assert inside.sum() >= 3
+    table["v(xdut.xafe.vr)"] = numpy.where(inside, spicedata.column(table, "v(xdut.xafe.vr)") - 0.6 * core,
+                                           spicedata.column(table, "v(xdut.xafe.vr)"))
+    results, errors = switch.figures(table, ramp_us=1, vdd=1.7)
+    assert results["code_kick_pct"] == pytest.approx(60.0, abs=0.5)
 
 
 class HysteresisComparator:
