@@ -234,9 +234,29 @@ Core current against the alarm state
    schematic).
 
 Core kick on a large code change
-   When TH steps from 511 to a small code, the core current dips by about 11 to 17 % for a few
-   microseconds. The comparator's large input pair carries the fall of VPTAT onto VBE, which feeds INN of
-   both op-amps. This is not fixed. It happens only when the code changes, and RDY is not affected.
+   When TH steps from 511 to a small code, V_PTAT falls by several hundred millivolts and the comparator's
+   input pair, with its tail following the lower input, carries the step onto VBE through the gates of the
+   VBE side. At ss_cold V(R_bias) fell from 42.3 to 4.6 mV, nearly emptying the core for about a
+   microsecond. A 5 pF MIM capacitor from VBE to VSS holds the dip to 27 mV in a trial of the front end
+   (20 pF gives 31.6 mV, so the rest of the dip does not come through VBE's own charge, and the larger
+   capacitor was not taken). In the switch testbench the largest excursion of the core after a code change
+   (``code_kick_pct``) is then 19.1 % at tt and 38.6 % at ss_cold, and the core is within 1 % and HOT final
+   after 5.7 and 11.9 us (``code_settle_us``, 9.4 us at ss_cold before), from ``signoff sim
+   signoff/lysen_trip.toml switch --corner tt`` and ``--corner ss_cold`` on the schematic. The kick is
+   reduced, not removed, and RDY is not affected.
+
+Source headroom
+   The unit sources on VG and the cascodes on VC sat 9 to 41 mV below saturation at every corner in the
+   loop testbench's operating point, because VC stood about 0.35 V below VDD minus the unit's drain swing.
+   A second VC-branch mirror lowers VC by about 0.19 V, and the cascodes of the core (W=4, L=1), of the
+   op-amp's second stage (W=4, L=1) and of its replicas are wide enough to keep their own margin at the
+   lower gate voltage. At ss_cold the clamp replica source of the op-amp then had 91 mV, because its
+   cascode's source rode on CLAMP. A clamp diode of 64 fingers and a replica cascode of W=8 lower CLAMP by
+   19 mV and give it 104 mV. The loop testbench prints the smallest margin (``source_headroom_mv``) as
+   179.3, 104.0 and 260.7 mV at tt, ss_cold and ff_hot (``signoff sim signoff/lysen_trip.toml loop``,
+   schematic). The core unit left triode with this change, so it gives more current at a given VG than
+   before, and the DAC's long stacks, which have far less channel-length modulation, lost 3.6 % against it
+   at tt.
 
 Swap glitch in the core current
    At each swap the op-amp leaving the comparator position meets VG from a rail, so the core current

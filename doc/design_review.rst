@@ -153,9 +153,11 @@ cut of the switch, and were worked through the same way.
      - switch ``core_shift_pct`` (row core_shift), trip ``hysteresis_125_c`` at ff_hot
      - core_shift met: the shift came from the swap's off lvt pfets leaking 0.2 uA into VG at ff_hot, and
        with the swap's gates rebuilt core_shift_pct is 0.00005, 0.0004 and 0.033 % at tt, ss_cold and ff_hot
-       (sign-off run of 67ac037, schematic). The source headroom is unmet: operating points of the loop
-       testbench's deck put the unit sources 9 to 41 mV below saturation at every corner, and the
-       biasing op-amp's gain stays 47 to 59 dB, both listed in signoff/pending
+       (sign-off run of 67ac037, schematic). Source headroom met with a lower VC and wider cascodes:
+       loop ``source_headroom_mv`` 179.3, 104.0 and 260.7 mV at tt, ss_cold and ff_hot (row
+       source_headroom, schematic). The biasing op-amp's gain is 56 to 73 dB over the tt samples against
+       90 dB, because its second-stage source takes its gate from its own output, and is listed in
+       signoff/pending
    * - DR19
      - no trip row has a figure, because a trip trial cost about 100 s
      - high
@@ -195,5 +197,5 @@ cut of the switch, and were worked through the same way.
        settling after a code change is quoted
      - switch ``code_settle_us``; the trip bench reaches every falling edge by a temperature step from the
        rising branch and reads the comparator input on its branch
-     - measured: code_settle_us 5.8, 9.4 and 10.3 us at tt, ss_cold and ff_hot; the kick is not reduced in
-       the circuit
+     - reduced: 5 pF on VBE, switch ``code_kick_pct`` 19.1 % at tt and 38.6 % at ss_cold (about 89 % at
+       ss_cold before), code_settle_us 5.7 and 11.9 us (schematic, switch testbench at each corner)
