@@ -21,12 +21,15 @@ xrb3 rb2 rb3 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 xrb4 rb3 0 0 sky130_fd_pr__res_high_po_0p35 l=13.3
 
 * cascode bias and the core's VG level, which stands in for the other op-amp on its output pin
-fcascode vc 0 vcore 0.25
+fcopy vdd copy vcore 0.25
+xcopy copy copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink1 vc copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink2 vc copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode1 cascode_mid vc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode2 vc vc cascode_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 fcore vgref 0 vcore 1
 xref_top ref_mid vgref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_cas vgref vc ref_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_cas vgref vc ref_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rref vgref bout 10k
 cvc vc 0 200f
 

@@ -3,10 +3,15 @@ opamp trim and decision testbench
 * bench ptat bias into a diode-connected unit and its own cascode diode
 bptat biasgate 0 i=1u*(temper+273.15)/300.15
 xbias1 biassource VG supply supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias2 biasgate VC biassource supply sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias2 biasgate VC biassource supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rbias biasgate VG 1
-bcascode VC 0 i=1u*(temper+273.15)/300.15
-xcascode VC VC supply supply sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=6 leaves the unit source 0.2 V
+* VC as the core makes it, from a quarter of the unit current through two nfet mirrors
+bcopy supply copy i=0.25u*(temper+273.15)/300.15
+xcopy copy copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink1 VC copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink2 VC copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode1 cascode_mid VC supply supply sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode2 VC VC cascode_mid supply sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 vsupply supply 0 {vdd}
 vopamp opampsupply 0 {vdd}

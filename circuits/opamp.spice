@@ -67,8 +67,9 @@ xm4 d g s s sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.5
 .subckt opamp INP INN OUT TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPM VG VC VDD VSS
 
 * tail
-xtail1 tail VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 2 uA, no cascode so the tail can rise to 1.4 V
+xtail1 tail VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, no cascode so the tail can rise to 1.4 V
 xtail2 tail VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3 tail VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed pair
 xbasea1 FIRST INP tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=425 mult=425 $ trim finger repeated, one mismatch draw for the whole base area
@@ -152,8 +153,8 @@ xclampa VDD CLAMP FIRST VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.72
 xclampb VDD CLAMP MIRROR VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * second stage
-xsrc source VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1 uA
-xsrcc OUT VC source VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide and short, so the unit keeps 100 mV over saturation at ss_cold
+xsrc source VG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one and a half units, the side current of the pair
+xsrcc OUT VC source VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide and short, so the unit keeps 100 mV over saturation at ss_cold
 xcasc OUT CASN drive VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode for gain
 xdrive1 drive FIRST VSS opamp_load4 $ load finger density
 xdrive2 drive FIRST VSS opamp_load4

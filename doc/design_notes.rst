@@ -171,6 +171,28 @@ Systematic offset at ff and 125 C
    follow this jump. It fits the input pair's headroom at ff_hot, which was not checked here, and it is not
    fixed.
 
+Bias of the op-amp testbenches after the lower VC
+   The trim and calibration testbenches made VC from a pfet diode fed by an ideal current. With the core's
+   lower VC that stand-in either stayed 0.25 V above the core's VC (trim testbench) or, fed half the unit
+   current, pulled VC below ground at ss (calibration testbench), and the unit source that makes VG sat
+   in triode, so every op-amp current came out about 10 % above the switch's at ss_cold. Both testbenches
+   now build VC as the core does, from a quarter of the unit current through two nfet mirrors into the
+   pfet diode of L=32, with the core's W=4 cascode on the reference unit. VC is then 0.087 V at ss_cold
+   against 0.119 V in the loop testbench's operating point of the core.
+
+Decision with the unit source saturated
+   With that bias the ss_cold decision took 7.86 to 9.84 us over the 16 samples (11 over 8 us) and 8.18 us
+   without mismatch, because the tail and second-stage currents fell to their nominal value. A third tail
+   unit, a second-stage source of 1.5 units (the side current of the pair, so driver and load keep one
+   density) and a cascode of W=6 make it 6.08, 5.62 and 6.66 us at ss_cold, tt and ff_hot without mismatch,
+   and the decision row is met over the 16 samples at ss_cold and ff_hot. The same change moves the
+   untrimmed offset's 3 sigma bounds to 3.31 mV at ss_cold (3.67 before) and -3.20 mV at ff_hot, the
+   threshold part to 5.53 and 6.77 mV and the held-code drift to -1.63 and -1.93 mV. The switch testbench
+   at tt draws 17.4 uA against 20 uA. The loop testbench keeps 104.4 mV of source headroom, 83.8 degrees and
+   24.4 dB at ss_cold. Runs: ``signoff sim signoff/lysen_trip.toml opamp_trim --corner ss_cold`` (and
+   ff_hot, and ``--samples 0`` at the three corners), ``switch --corner tt`` and ``loop --corner ss_cold``,
+   schematic.
+
 Threshold DAC and ladder
 ------------------------
 

@@ -221,9 +221,9 @@ set units {01 02 11 12 21 22 31 32 41 42 51 52 61 62 h1 h2}
 # pfets in one well
 set pstart $x
 set x [expr {$x + 2.5}]
-device pfet_01v8 1 4 2 VG tail VDD
-device pfet_01v8 1 4 1 VG source VDD
-device pfet_01v8 4 1 1 VC OUT source
+device pfet_01v8 1 4 3 VG tail VDD
+device pfet_01v8 1.5 4 1 VG source VDD
+device pfet_01v8 6 1 1 VC OUT source
 device pfet_01v8 0.42 16 1 VG rep1s VDD
 device pfet_01v8 4 1 2 VC CLAMP rep1s
 device pfet_01v8 0.42 16 1 VGREP VGREP VDD
