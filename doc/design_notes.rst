@@ -193,6 +193,18 @@ Decision with the unit source saturated
    ff_hot, and ``--samples 0`` at the three corners), ``switch --corner tt`` and ``loop --corner ss_cold``,
    schematic.
 
+Residual over mismatch with the faster op-amp
+   With the op-amp testbenches biased as the core and the faster op-amp, every one of the 48 residuals is
+   within 0.15 mV: -0.079 to 0.047 mV at tt, -0.120 to 0.059 mV at ss_cold and -0.058 to 0.081 mV at
+   ff_hot (``signoff sim signoff/lysen_trip.toml opamp_cal`` at each corner, schematic). tt sample 11,
+   which gave -0.217 mV at a carry gap, gives -0.161 mV with the new bias alone and is within with both.
+
+Gain in the biasing position
+   opamp_cal reads 52.6 to 78.2 dB at the bias level and 74.6 to 114.8 dB at the comparing level over the
+   samples of the three corners, against 90 dB. Holding the second-stage source's gate at the VG level with
+   a bench source lowered the gain at the bias level from 60.8 to 36.4 dB (tt sample 1), so the source's
+   gate on its own output is not the cause. The cause is not found yet.
+
 Threshold DAC and ladder
 ------------------------
 
