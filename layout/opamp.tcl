@@ -24,7 +24,7 @@ set channel upper
 set pitch_row 2.9
 set finger 2.29
 set bus0 67.5
-set buspitch 0.9
+set buspitch 1.2
 
 set unitA {25 INP FIRST plain}
 set unitB {25 INN MIRROR plain}
@@ -45,11 +45,28 @@ foreach t [lreverse $trim] {
 for {set k 0} {$k < 17} {incr k} {lappend rows [list $unitB $unitA]}
 lappend rows [list $dummyrow $dummyrow]
 
-set arraynets {tail INP FIRST INN MIRROR}
-foreach bit {0 1 2 3 4 5 6 h} {
-    foreach half {1 2} {lappend arraynets g$bit$half d$bit$half}
-}
+# the drain buses of the halves that rest on one side lie next to that
+# side's bus, so that most of their coupling is to their own node
+set arraynets {tail INP INN}
+foreach bit {0 1 2 3 4 5 6 h} {lappend arraynets d${bit}2}
+lappend arraynets MIRROR FIRST
+foreach bit {0 1 2 3 4 5 6 h} {lappend arraynets d${bit}1}
+foreach bit {0 1 2 3 4 5 6 h} {lappend arraynets g${bit}1 g${bit}2}
 proc bus {net} {return [expr {$::bus0 + [lsearch $::arraynets $net] * $::buspitch}]}
+set busedge [expr {$::bus0 + [llength $arraynets] * $::buspitch}]
+
+# nets that leave the array for the lower channel alone, on metal2 columns
+# through the upper channel
+set through {}
+foreach net $arraynets {
+    if {[string match d* $net] || $net in {FIRST MIRROR}} {lappend through $net}
+}
+set columns {}
+
+# each bus reaches only the highest row that it serves on its side
+proc reach {net s y} {
+    if {![info exists ::reach($net,$s)] || $y > $::reach($net,$s)} {set ::reach($net,$s) $y}
+}
 
 set nrows [llength $rows]
 set ybottom 6.0
@@ -83,11 +100,14 @@ proc halfrow {s cy half} {
     }
 
     # source strap to the tail bus
+    reach tail $s $cy
     r metal2 [expr {$s * 0.6}] [expr {$cy - 1.55}] [expr {$s * ([bus tail] + 0.2)}] [expr {$cy - 1.25}]
     via2 [expr {$s * [bus tail]}] [expr {$cy - 1.4}] x
     if {$kind eq "dummy"} return
 
     # active fingers
+    reach $gate $s $cy
+    reach $drain $s $cy
     set width [expr {$n * $::finger + 0.29}]
     draw pfet_01v8_lvt 0.42 2 $n [expr {$s * ($ua + $width / 2)}] $cy 1
     r metal1 [expr {$s * ($ua + 0.31)}] [expr {$cy + 0.235}] [expr {$s * ($ua + $width - 0.31)}] [expr {$cy + 0.465}]
@@ -160,16 +180,21 @@ r nwell -66.6 [expr {$ringbottom - 0.8}] 66.6 [expr {$ringtop + 0.8}]
 set busbottom [expr {$ringbottom - 1.5}]
 foreach net $arraynets {
     foreach s {-1 1} {
+        if {![info exists reach($net,$s)]} continue
         set x [expr {$s * [bus $net]}]
-        r metal3 [expr {$x - 0.2}] $busbottom [expr {$x + 0.2}] [expr {$ytop + 1.2}]
+        r metal3 [expr {$x - 0.2}] $busbottom [expr {$x + 0.2}] [expr {$reach($net,$s) + 1.2}]
         via2 $x $busbottom
-        stub $net $x $busbottom
+        if {$net in $through} {
+            lappend columns [list $net $x $busbottom]
+        } else {
+            stub $net $x $busbottom
+        }
     }
 }
 
 # other devices, in rows with the gate towards the channel
 
-set x 106.0
+set x [expr {$busedge + 5.0}]
 set ydiff 4.0
 
 proc device {type w l nf gate drain source} {
@@ -218,19 +243,65 @@ proc device {type w l nf gate drain source} {
 
 set units {01 02 11 12 21 22 31 32 41 42 51 52 61 62 h1 h2}
 
+# second stage, miller capacitor and nulling resistor on the substrate next
+# to the output pfets, so that OUT and both plates stay local
+set nstart $x
+set x [expr {$x + 2.5}]
+device nfet_01v8 2.5 0.5 32 FIRST drive VSS
+device nfet_01v8 0.42 0.15 1 CMPM plate1 BALANCE
+device nfet_01v8 0.42 0.15 1 CMPMB plate1 zero0
+tapstrip p VSS [expr {$nstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 11.6}]
+
+# nulling resistor, four segments in series
+set x [expr {$x + 2.0}]
+set yres [expr {$ydiff + 21.3}]
+foreach {top bottom} {FIRST zero3 zero3 zero2 zero2 zero1 zero1 zero0} {
+    place res_high_po_0p35 [dict create l 37.5 guard 0] $x $yres
+    via1 $x [expr {$yres - 20.5}]
+    stub $bottom $x [expr {$yres - 20.5}]
+    via1 $x [expr {$yres + 20.5}]
+    r metal2 [expr {$x - 0.13}] [expr {$yres + 20.37}] [expr {$x + 1.03}] [expr {$yres + 20.63}]
+    stub $top [expr {$x + 0.9}] [expr {$yres + 20.63}]
+    set x [expr {$x + 3.0}]
+}
+
+# miller capacitor, top plate on plate1
+set x [expr {$x + 27.0}]
+set ycap [expr {$ydiff + 31.0}]
+place cap_mim_m3_1 [dict create w 50 l 50] $x $ycap
+set ylink [expr {$ycap - 28.0}]
+r metal4 [expr {$x - 11.0}] [expr {$ylink - 0.5}] [expr {$x - 9.0}] [expr {$ycap - 22.0}]
+sq metal3 [expr {$x - 10.0}] $ylink 0.4
+sq via3 [expr {$x - 10.0}] $ylink 0.2
+via2 [expr {$x - 10.0}] $ylink
+stub plate1 [expr {$x - 10.0}] $ylink
+r metal3 [expr {$x + 9.0}] $ylink [expr {$x + 11.0}] [expr {$ycap - 24.0}]
+via2 [expr {$x + 10.0}] $ylink
+stub plate2 [expr {$x + 10.0}] $ylink
+set x [expr {$x + 30.0}]
+
+# output cascode and plate switches
+set nstart $x
+set x [expr {$x + 2.5}]
+device nfet_01v8 0.42 8 1 CASN CASN VSS
+device nfet_01v8 0.42 0.15 1 CMPM plate2 VGREP
+device nfet_01v8 0.42 0.15 1 CMPMB plate2 OUT
+device nfet_01v8 10 4 1 CASN OUT drive
+tapstrip p VSS [expr {$nstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 11.6}]
+
 # pfets in one well
 set pstart $x
 set x [expr {$x + 2.5}]
-device pfet_01v8 1 4 2 VG tail VDD
-device pfet_01v8 1 4 1 VG source VDD
+device pfet_01v8 0.42 0.15 1 CMPM plate2 OUT
 device pfet_01v8 4 1 1 VC OUT source
+device pfet_01v8 1 4 1 VG source VDD
+device pfet_01v8 0.42 0.15 1 CMPMB plate2 VGREP
+device pfet_01v8 1 4 2 VG tail VDD
 device pfet_01v8 0.42 16 1 VG rep1s VDD
 device pfet_01v8 4 1 2 VC CLAMP rep1s
 device pfet_01v8 0.42 16 1 VGREP VGREP VDD
 device pfet_01v8 1 16 1 VG rep3s VDD
 device pfet_01v8 4 1 1 VC CASN rep3s
-device pfet_01v8 0.42 0.15 1 CMPM plate2 OUT
-device pfet_01v8 0.42 0.15 1 CMPMB plate2 VGREP
 foreach u $units {
     device pfet_01v8 0.42 0.15 1 sb$u g$u INP
     device pfet_01v8 0.42 0.15 1 sa$u g$u INN
@@ -288,61 +359,30 @@ set x [expr {$x + 3.0}]
 load opamp_lower -force
 set edit opamp_lower
 set channel lower
-set x -100.0
+set x [expr {0.8 - $busedge}]
 
-# nfets on the substrate
+# the drain switches sit under the array, clear of the bus columns
+set gates {}
+set drains {}
+foreach u $units {
+    lappend gates [list sa$u g$u INP] [list sb$u g$u INN]
+    lappend drains [list sa$u d$u FIRST] [list sb$u d$u MIRROR]
+}
 set nstart $x
 set x [expr {$x + 2.5}]
-foreach u $units {
-    device nfet_01v8 0.42 0.15 1 sa$u g$u INP
-    device nfet_01v8 0.42 0.15 1 sb$u g$u INN
-    device nfet_01v8 0.42 0.15 1 sa$u d$u FIRST
-    device nfet_01v8 0.42 0.15 1 sb$u d$u MIRROR
+set left [expr {int((-56.5 - $x) / 3.53)}]
+foreach switch [concat [lrange $gates 0 [expr {$left - 1}]] $drains [lrange $gates $left end]] {
+    device nfet_01v8 0.42 0.15 1 {*}$switch
 }
+device nfet_01v8 2.5 0.5 64 CLAMP CLAMP BALANCE
+device nfet_01v8 2.5 0.5 4 BALANCE BALANCE VSS
+device nfet_01v8 2.5 0.5 4 BALANCE VGREP VSS
 device nfet_01v8 2.5 0.5 32 MIRROR MIRROR VSS
 device nfet_01v8 2.5 0.5 31 MIRROR FIRST VSS
 device nfet_01v8 2.5 0.5 1 FIRST FIRST VSS
 device nfet_01v8 2.5 0.5 1 CLAMP VDD FIRST
 device nfet_01v8 2.5 0.5 1 CLAMP VDD MIRROR
-device nfet_01v8 2.5 0.5 32 FIRST drive VSS
-device nfet_01v8 10 4 1 CASN OUT drive
-device nfet_01v8 2.5 0.5 64 CLAMP CLAMP BALANCE
-device nfet_01v8 2.5 0.5 4 BALANCE BALANCE VSS
-device nfet_01v8 2.5 0.5 4 BALANCE VGREP VSS
-device nfet_01v8 0.42 8 1 CASN CASN VSS
-device nfet_01v8 0.42 0.15 1 CMPMB plate1 zero0
-device nfet_01v8 0.42 0.15 1 CMPM plate1 BALANCE
-device nfet_01v8 0.42 0.15 1 CMPMB plate2 OUT
-device nfet_01v8 0.42 0.15 1 CMPM plate2 VGREP
 tapstrip p VSS [expr {$nstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 11.6}]
-
-# nulling resistor, four segments in series
-set x [expr {$x + 2.0}]
-set yres [expr {$ydiff + 21.3}]
-foreach {top bottom} {FIRST zero3 zero3 zero2 zero2 zero1 zero1 zero0} {
-    place res_high_po_0p35 [dict create l 37.5 guard 0] $x $yres
-    via1 $x [expr {$yres - 20.5}]
-    stub $bottom $x [expr {$yres - 20.5}]
-    via1 $x [expr {$yres + 20.5}]
-    r metal2 [expr {$x - 0.13}] [expr {$yres + 20.37}] [expr {$x + 1.03}] [expr {$yres + 20.63}]
-    stub $top [expr {$x + 0.9}] [expr {$yres + 20.63}]
-    set x [expr {$x + 3.0}]
-}
-
-# miller capacitor, top plate on plate1
-set x [expr {$x + 27.0}]
-set ycap [expr {$ydiff + 31.0}]
-place cap_mim_m3_1 [dict create w 50 l 50] $x $ycap
-set ylink [expr {$ycap - 28.0}]
-r metal4 [expr {$x - 11.0}] [expr {$ylink - 0.5}] [expr {$x - 9.0}] [expr {$ycap - 22.0}]
-sq metal3 [expr {$x - 10.0}] $ylink 0.4
-sq via3 [expr {$x - 10.0}] $ylink 0.2
-via2 [expr {$x - 10.0}] $ylink
-stub plate1 [expr {$x - 10.0}] $ylink
-r metal3 [expr {$x + 9.0}] $ylink [expr {$x + 11.0}] [expr {$ycap - 24.0}]
-via2 [expr {$x + 10.0}] $ylink
-stub plate2 [expr {$x + 10.0}] $ylink
-set x [expr {$x + 30.0}]
 
 # channels, upper then lower, with a riser for each net in both
 load opamp_draw
@@ -355,11 +395,24 @@ foreach side {upper lower} {
         if {$where eq $side && [lsearch $nets($side) $net] < 0} {lappend nets($side) $net}
     }
 }
+
+# the second stage's nets take the first upper tracks, and the column nets
+# the last lower tracks, which no other stub of the lower row reaches
+set local {OUT plate2 drive plate1 zero0 zero1 zero2 zero3}
+set nets(upper) [concat $local [lmap net $nets(upper) {expr {$net in $local ? [continue] : $net}}]]
+set nets(lower) [concat [lmap net $nets(lower) {expr {$net in $through ? [continue] : $net}}] $through]
+foreach s $stubs {
+    lassign $s where net xp
+    if {$where eq "lower" && $net in $through && abs($xp) > $bus0 - 1.0 && abs($xp) < $busedge} {
+        error "$net stub at $xp crosses the bus columns"
+    }
+}
+
 set ylower [expr {-0.8 * ([llength $nets(upper)] + [llength $nets(lower)]) - 3.0}]
 box values 0 [i $ylower] 0 [i $ylower]
 getcell opamp_lower v child 0 0 parent 0 [i $ylower]
 
-set xriser -104.0
+set xriser [expr {-3.2 - $busedge}]
 set labels {}
 foreach side {upper lower} {
     set k 0
@@ -379,13 +432,34 @@ foreach side {upper lower} {
             r metal2 [expr {$xp - 0.1}] $yt [expr {$xp + 0.1}] $yp
             via2 $xp $yt
         }
+
+        # a column net joins its columns in the lower channel, and an upper
+        # track of its own joins the nearest column on the way down
+        set joined {}
+        foreach c $columns {
+            lassign $c name xc yc
+            if {$name ne $net} continue
+            if {$side eq "lower"} {
+                r metal2 [expr {$xc - 0.1}] $yt [expr {$xc + 0.1}] $yc
+                lappend joined $xc
+            } elseif {$joined eq "" || abs($xc - [lindex $xs 0]) < abs($joined - [lindex $xs 0])} {
+                set joined $xc
+            }
+        }
+        foreach xc $joined {
+            via2 $xc $yt
+            lappend xs $xc
+        }
+
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        if {$side eq "upper" && [lsearch $ports $net] >= 0} {
-            set x1 [expr {min($x1, -102.2)}]
+        if {$side eq "upper" && $net in $ports} {
+            if {$net ne "OUT"} {set x1 [expr {min($x1, $xriser + 1.8)}]}
+            lappend labels [list $net $x1 $yt]
+        } elseif {[lsearch -index 0 $labels $net] < 0} {
             lappend labels [list $net $x1 $yt]
         }
-        if {$side eq "upper" && [lsearch $nets(lower) $net] >= 0} {
+        if {$side eq "upper" && $net in $nets(lower) && $net ni $through} {
             set xr [expr {$xriser - 0.8 * [llength [array names riser]]}]
             set riser($net) $xr
             set x1 [expr {min($x1, $xr - 0.2)}]
@@ -414,7 +488,7 @@ foreach l $labels {
     lassign $l net x1 yt
     box values [i $x1] [i [expr {$yt - 0.15}]] [i [expr {$x1 + 0.3}]] [i [expr {$yt + 0.15}]]
     label $net c metal3
-    port make [expr {[lsearch $ports $net] + 1}]
+    if {[lsearch $ports $net] >= 0} {port make [expr {[lsearch $ports $net] + 1}]}
 }
 cd $build
 save opamp
