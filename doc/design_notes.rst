@@ -371,10 +371,63 @@ Decision of the extracted op-amp
    removed from OUT, FIRST, MIRROR and the drain nets alone, the extracted op-amp decides in 6.4 us again.
    From there, 50 fF more on OUT makes the rise 9.7 us and 100 fF makes it 13.0 us, while 200 and 400 fF
    more on each first-stage node make it 7.0 and 7.6 us. The decision therefore leaves room for less than
-   about 20 fF of wiring on OUT, which the present floorplan, with the cascode and the plate switches below
-   the channels and the source cascode above them, can't give. The whole switch still simulates the op-amp's
+   about 20 fF of wiring on OUT, which the first floorplan, with the cascode and the plate switches below
+   the channels and the source cascode above them, couldn't give. The whole switch still simulates the op-amp's
    schematic. The figures come from ngspice runs at tt of the opamp_trim deck that ``signoff sim`` wrote for
    the extracted op-amp, with its capacitors removed, scaled or added, and with its transients alone.
+
+Floorplan for the search decision
+   The second stage is now drawn beside the output pfets. The drive fingers, the plate switches, the Miller
+   capacitor with its output plate facing them, the nulling resistor, the output cascode and its bias diode
+   sit on the substrate between the bus columns and the pfet well, and the OUT port is on the net's own short
+   track in the upper channel. Each drain bus reaches only the rows that it serves and lies among the drain
+   buses of the halves that rest on the same side, at a pitch of 1.2 um. FIRST, MIRROR and the drain nets
+   leave the array on metal2 columns through the upper channel and have one track each in the lower channel,
+   under which the drain switches are placed. These nets take the highest lower tracks, so no other stub of
+   the lower row reaches a column, and the script stops with an error where a stub of theirs would cross one.
+   The area grows from 194,140 to 203,954 um2.
+
+   ================================= ================= =================
+   Wiring                            First floorplan   This floorplan
+   ================================= ================= =================
+   OUT                               149 fF            9.6 fF
+   FIRST with its eight drain nets   2.00 pF           1.10 pF
+   MIRROR with its eight drain nets  2.01 pF           1.07 pF
+   one trim drain net                132 to 225 fF     56 to 137 fF
+   ================================= ================= =================
+
+   Each figure is the sum of the capacitors from the net, or from the group, to every other net in the
+   merged netlist that ``make layout`` extracts. Capacitors between the members of a group are left out,
+   because at code zero the switches hold them on one node. With this layout the extracted op-amp decides as follows on the
+   nominal sample, from ``signoff sim`` of opamp_trim with ``--samples 0`` on a copy of
+   signoff/lysen_trip.toml that gives the op-amp and the swap their layout and extracted keys.
+
+   ========== ============ ============
+   Corner     Fall (us)    Rise (us)
+   ========== ============ ============
+   tt         9.08         11.53
+   ss_cold    9.52         12.18
+   ff_hot     6.75         10.46
+   ========== ============ ============
+
+   The first-stage wiring that is left lies mostly in the array. Each group couples 359 fF to tail, about
+   200 fF to its input and 210 to 240 fF to VSS outside the well. The pair's well is on tail, and by the
+   kit's extraction rules a drain strap over it carries about 0.09 fF for each um in any metal, which gives
+   about 240 fF for the 34 base half-rows of FIRST alone. At tt the
+   decision takes 7.3 us with the wiring of both groups removed, 9.4 us with half of it, and 6.6 us with no
+   wiring at all, so the 8 us row at ss_cold needs less than about 0.2 pF on each group, which this array of
+   850 fingers a side can't give by placement. A bus order with FIRST and MIRROR next to the array gave 1.08
+   and 1.12 pF, because the source straps then run farther, and was not kept. These figures come from the
+   decision transients of the same deck at tt on the extracted netlist with its capacitors removed or scaled.
+
+Second-stage current against the decision
+   A larger second-stage current speeds the rise, because OUT integrates the drive's transconductance times
+   the small first-stage signal. With the unit source widened in the extracted netlist at tt, the decision
+   takes 8.65 us at twice the current and 7.00 us at three times. The drive fingers then run at two or three
+   times the load's current density, on which the systematic offset rests, and the supply current grows by 2
+   to 4 uA. With the drive widened to 64 fingers to keep the density, FIRST carries the extra gate area and the
+   decision takes 12.05 us. Neither was run through the schematic rows, so the second stage is unchanged, and
+   the whole switch still simulates the op-amp's schematic.
 
 Stale products
    A Tcl error in the drawing script left the previous layout in place, and the checks passed on it.
