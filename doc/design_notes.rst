@@ -402,13 +402,20 @@ Floorplan for the search decision
    nominal sample, from ``signoff sim`` of opamp_trim with ``--samples 0`` on a copy of
    signoff/lysen_trip.toml that gives the op-amp and the swap their layout and extracted keys.
 
-   ========== ============ ============
-   Corner     Fall (us)    Rise (us)
-   ========== ============ ============
-   tt         9.08         11.53
-   ss_cold    9.52         12.18
-   ff_hot     6.75         10.46
-   ========== ============ ============
+   ========== ============ ============ ===========================
+   Corner     Fall (us)    Rise (us)    Decision, 16 samples (us)
+   ========== ============ ============ ===========================
+   tt         9.08         11.53        10.94 to 12.29
+   ss_cold    9.52         12.18        11.73 to 18.87
+   ff_hot     6.75         10.46        10.02 to 10.90
+   ========== ============ ============ ===========================
+
+   The last column comes from the same copy with the mismatch run (``signoff sim ... opamp_trim --corner C
+   -j 2``), where no sample of any corner meets the row. On that copy the switch bench at tt calibrates both
+   op-amps to code 129 with residuals of 0.072 to 0.101 mV, against -0.004 to 0.006 mV on the schematic, and
+   takes 16.9 CPU-minutes against about 12. opamp_trim takes 7.8, 6.7 and 8.6 CPU-minutes at tt, ss_cold and
+   ff_hot. The loop bench stops on the extracted op-amp, because its headroom check reads the op-amp's devices
+   by their schematic names, which the extracted netlist renumbers.
 
    The first-stage wiring that is left lies mostly in the array. Each group couples 359 fF to tail, about
    200 fF to its input and 210 to 240 fF to VSS outside the well. The pair's well is on tail, and by the
