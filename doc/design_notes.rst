@@ -471,6 +471,11 @@ Floorplan for the search decision
    ff_hot. The loop bench stops on the extracted op-amp, because its headroom check reads the op-amp's devices
    by their schematic names, which the extracted netlist renumbers.
 
+   With the third tail unit and the 1.5-unit second stage (see *Decision with the unit source saturated*)
+   the extracted op-amp decides in 9.37, 10.18 and 8.76 us at tt, ss_cold and ff_hot on the nominal sample,
+   against 5.62, 6.08 and 6.66 us in the schematic (same command with ``--samples 0``). The row is still
+   missed extracted, and the whole switch simulates the schematic.
+
    The first-stage wiring that is left lies mostly in the array. Each group couples 359 fF to tail, about
    200 fF to its input and 210 to 240 fF to VSS outside the well. The pair's well is on tail, and by the
    kit's extraction rules a drain strap over it carries about 0.09 fF for each um in any metal, which gives
