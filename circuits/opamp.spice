@@ -58,10 +58,10 @@ xi2 SELB2 VSS VSS VDD VDD SELA2 sky130_fd_sc_hd__inv_1
 .ends opamp_select
 
 .subckt opamp_load4 d g s
-xm1 d g s s sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ load, drive and clamp share this finger
-xm2 d g s s sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm3 d g s s sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm4 d g s s sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load, drive and clamp share this finger
+xm2 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm3 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm4 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends opamp_load4
 
 .subckt opamp INP INN OUT TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPM VG VC VDD VSS
@@ -134,10 +134,10 @@ xloadb4 MIRROR MIRROR VSS opamp_load4
 xloadb5 MIRROR MIRROR VSS opamp_load4
 xloadb6 MIRROR MIRROR VSS opamp_load4
 xloadb7 MIRROR MIRROR VSS opamp_load4
-xloadb8 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xloadb9 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xloadb10 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xloadbh MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the FIRST diode
+xloadb8 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadb9 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadb10 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadbh MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the FIRST diode
 xloada1 FIRST MIRROR VSS opamp_load4
 xloada2 FIRST MIRROR VSS opamp_load4
 xloada3 FIRST MIRROR VSS opamp_load4
@@ -145,12 +145,12 @@ xloada4 FIRST MIRROR VSS opamp_load4
 xloada5 FIRST MIRROR VSS opamp_load4
 xloada6 FIRST MIRROR VSS opamp_load4
 xloada7 FIRST MIRROR VSS opamp_load4
-xloada8 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xloada9 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xloada10 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xloadd FIRST FIRST VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the first-stage gain
-xclampa VDD CLAMP FIRST VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xclampb VDD CLAMP MIRROR VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xloada8 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloada9 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloada10 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadd FIRST FIRST VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the first-stage gain
+xclampa VDD CLAMP FIRST VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclampb VDD CLAMP MIRROR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * second stage
 xsrc source VG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one and a half units, the side current of the pair
@@ -168,9 +168,9 @@ xdrive8 drive FIRST VSS opamp_load4
 * replicas and bias
 xrep1 rep1s VG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
 xrep1c CLAMP VC rep1s VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its gate drive leaves xrep1 100 mV over saturation at ss_cold
-xclamp CLAMP CLAMP BALANCE VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 64 clamp fingers keep CLAMP low enough for the replica's headroom
-xbal BALANCE BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near the load density
-xrep2 VGREP BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclamp CLAMP CLAMP BALANCE VSS sky130_fd_pr__nfet_01v8 w=192 l=0.6 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 64 clamp fingers keep CLAMP low enough for the replica's headroom
+xbal BALANCE BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ near the load density
+xrep2 VGREP BALANCE VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xvgrep VGREP VGREP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ density of the unit source on VG
 xrep3 rep3s VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA lifts CASN, so the drivers keep 100 mV over saturation
 xrep3c CASN VC rep3s VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -209,9 +209,9 @@ Load mismatch in the threshold part
    The kit draws mismatch as a threshold shift of each device and nothing else, so every random part of the
    offset is of the threshold kind. Without mismatch, a 1 mV source in series with the gates of one group of
    devices shows how that group reaches the input in the search state. The runs are copies of the trim
-   testbench at tt (``ngspice -b`` on the copy, codes 0 and +/-127 at each temperature, schematic). The
-   intercept is that of a line through the three weights against the step, as the testbench forms the
-   threshold part.
+   testbench at tt with the op-amp of two tail units (``ngspice -b`` on the copy, codes 0 and +/-127 at each
+   temperature, schematic). The intercept is that of a line through the three weights against the step, as
+   the testbench forms the threshold part.
 
    ============================== ======= ======= ======= =========
    1 mV on the gates of           -40 C   27 C    125 C   Intercept
@@ -226,28 +226,28 @@ Load mismatch in the threshold part
    The load reaches the input with gm_load/gm_pair of 1.1 to 1.4, because the narrow lvt pair has a larger
    slope factor than the wide nfet load, and this ratio falls by a fifth from -40 to 125 C while the step
    rises by 30 %. Against the step the load's part therefore extrapolates to 2.2 times its value. The kit
-   gives 3.36 mV um for nfet_01v8 (times 1.24 for the W=2.5 L=0.5 finger) and 10.89 mV um for
-   pfet_01v8_lvt, so the two load groups differ by 0.95 mV (1 sigma) and the pair by 0.54 mV at the input.
-   That predicts 3 sigma of 3.8 mV for the untrimmed offset, 6.4 mV for the threshold part and 2.0 mV for
-   a code found at -40 C and read at 125 C, against 3.54, 6.54 and 1.97 mV (upper bounds) in the sign-off
-   run at tt. The first-stage load is the main part of all three rows. The pair alone still leaves a
-   threshold part of 1.6 mV (3 sigma), so 0.6 mV would need about seven times the pair's gate area even
-   with a load that adds nothing.
+   gives 3.36 mV um for nfet_01v8 (times 1.24 for the W=2.5 L=0.5 finger) and 10.89 mV um for pfet_01v8_lvt,
+   so the two load groups differ by 0.95 mV (1 sigma) and the pair by 0.54 mV at the input. That predicts 3
+   sigma of 3.8 mV for the untrimmed offset, 6.4 mV for the threshold part and 2.0 mV for a code found at
+   -40 C and read at 125 C, against 3.54, 6.54 and 1.97 mV (upper bounds) in the sign-off run at tt. The
+   first-stage load is the main part of all three rows. The pair alone still leaves a threshold part of 1.6
+   mV (3 sigma), so 0.6 mV would need about seven times the pair's gate area even with a load that adds
+   nothing.
 
    The testbench's threshold part is the quantity that the architecture's budget names. It is the part of
    the offset that a held code does not follow, and a code found at one temperature and read at another
    drifts by this part times the step ratio less one. The budget takes that factor as 0.71 with a step
-   proportional to absolute temperature, and the measured step gives 0.30, so the drift row is the looser
-   of the two here. The testbench is unchanged.
+   proportional to absolute temperature, and the measured step gives 0.30, so the drift row is the looser of
+   the two here. The testbench is unchanged.
 
 Degenerated first-stage load
-   The load's sources were lifted 40 mV on equal res_high_po resistors of about 40 kOhm (L=40), one under each load
-   group with the FIRST diode on the FIRST group's resistor, one under the eight driver units and 200 kOhm
-   under the clamp replica's BALANCE and VGREP pair, so that every level still matches. The load's weight
-   at the input falls to 0.59, 0.50 and 0.46 and its intercept to 0.96. The figures come from the schematic,
-   with ``signoff sim signoff/lysen_trip.toml opamp_trim --corner CORNER -j 2`` and ``opamp_cal --corner tt``
-   (3 sigma bounds of 16 samples, and at ff_hot of the 11 samples whose output crossed within 20 us for
-   the threshold part and the drift).
+   On the op-amp of two tail units, the load's sources were lifted 40 mV on equal res_high_po resistors of
+   about 40 kOhm (L=40), one under each load group with the FIRST diode on the FIRST group's resistor, one
+   under the eight driver units and 200 kOhm under the clamp replica's BALANCE and VGREP pair, so that every
+   level still matches. The load's weight at the input falls to 0.59, 0.50 and 0.46 and its intercept to
+   0.96. The figures come from the schematic, with ``signoff sim signoff/lysen_trip.toml opamp_trim --corner
+   CORNER -j 2`` and ``opamp_cal --corner tt`` (3 sigma bounds of 16 samples, and at ff_hot of the 11
+   samples whose output crossed within 20 us for the threshold part and the drift).
 
    =============== ================ ================ ================ ==================================
    Row             tt               ss_cold          ff_hot           Before (sign-off run)
@@ -259,18 +259,19 @@ Degenerated first-stage load
    =============== ================ ================ ================ ==================================
 
    At tt and ss_cold the rows move as predicted and the untrimmed offset is met, but no sample decides
-   within 8 us. At ff_hot, where the input pair is already at the edge of its headroom, the offset grows
-   and 5 samples make no decision within 20 us, which fits the lift taking that headroom (not checked). The calibration testbench at tt gives -0.073 to
-   0.159 mV (sample 7 at final code 143). A smaller lift does not save the decision: without mismatch the
-   ss_cold decision takes 8.09, 8.37 and 8.64 us with 8, 12 and 16 kOhm and the ff_hot one 9.58 us with
-   8 kOhm, against 7.35 and 7.91 us without the resistors. The change is not kept.
+   within 8 us. At ff_hot, where the input pair is already at the edge of its headroom, the offset grows and
+   5 samples make no decision within 20 us, which fits the lift taking that headroom (not checked). The
+   calibration testbench at tt gives -0.073 to 0.159 mV (sample 7 at final code 143). A smaller lift does
+   not save the decision: without mismatch the ss_cold decision takes 8.09, 8.37 and 8.64 us with 8, 12 and
+   16 kOhm and the ff_hot one 9.58 us with 8 kOhm, against 7.35 and 7.91 us without the resistors. The
+   change is not kept.
 
 Larger load finger
-   Every finger of the load family (load, FIRST diode, drivers, clamp followers) went from W=2.5 L=0.5 to
-   W=3.5 L=0.7, and the clamp replica's xclamp, xbal and xrep2 kept their finger counts at the new size.
-   This keeps every density and level, doubles the area and lowers a finger's threshold mismatch from
-   3.73 to 2.46 mV, while the load's weight at the input (1.40, 1.23 and 1.12, intercept 2.27) stays. The
-   figures come from the same commands on the schematic.
+   On the op-amp of two tail units, every finger of the load family (load, FIRST diode, drivers, clamp
+   followers) went from W=2.5 L=0.5 to W=3.5 L=0.7, and the clamp replica's xclamp, xbal and xrep2 kept
+   their finger counts at the new size. This keeps every density and level, doubles the area and lowers a
+   finger's threshold mismatch from 3.73 to 2.46 mV, while the load's weight at the input (1.40, 1.23 and
+   1.12, intercept 2.27) stays. The figures come from the same commands on the schematic.
 
    =============== ================ ================ ================ ==================================
    Row             tt               ss_cold          ff_hot           Before (sign-off run)
@@ -282,21 +283,44 @@ Larger load finger
    =============== ================ ================ ================ ==================================
 
    The calibration testbench at tt gives -0.082 to 0.096 mV. The gate area on FIRST and MIRROR slows every
-   decision past 8 us, at tt too, so the change is not kept. Each change tried that lowers the load's share
-   costs decision time on the first-stage nodes, which the 8 us of the decision row does not leave.
+   decision past 8 us, at tt too, so the change is not kept. Both changes cost decision time on the
+   first-stage nodes, which the op-amp of two tail units did not have to spare.
+
+Larger load finger on the faster op-amp
+   With three tail units and a second-stage source of 1.5 units the decision without mismatch takes 5.62,
+   6.12 and 6.65 us at tt, ss_cold and ff_hot, which leaves room for a smaller step of the load finger.
+   Every finger of the load family went from W=2.5 L=0.5 to W=3 L=0.6, and xclamp, xbal and xrep2 to
+   W=192, 12 and 12 at L=0.6, so every density and level is kept. The area grows 1.44 times and a
+   finger's threshold mismatch falls from 3.73 to 2.96 mV. Without mismatch the decision takes 6.69 and
+   6.63 us at ss_cold and ff_hot (W=3.5 L=0.7 would take 7.41 us at ss_cold). The figures come from the
+   same commands on the schematic, and the column before gives the faster op-amp's own figures where they
+   were run (Decision with the unit source saturated).
+
+   =============== ================ ================ ================ ==================================
+   Row             tt               ss_cold          ff_hot           Before
+   =============== ================ ================ ================ ==================================
+   untrimmed       -2.59 to 2.48    -2.72 to 2.76    -2.83 to 2.02    3.31 at ss_cold, -3.20 at ff_hot
+   threshold part  -3.53 to 4.70    -3.53 to 4.50    -2.72 to 5.53    5.53 and 6.77 mV
+   held-code drift -1.34 to 1.04    -1.29 to 1.10    -1.71 to 1.15    -1.63 and -1.93 mV
+   decision        5.99 to 6.44 us  6.45 to 7.07 us  6.44 to 6.82 us  met
+   =============== ================ ================ ================ ==================================
+
+   Every decision is kept within 8 us, the untrimmed offset is met at the three corners, and the threshold
+   part and the held-code drift fall by a tenth to a fifth. The calibration testbench at tt gives -0.036 to
+   0.139 mV (sample 7 at 0.139 mV). The change is kept.
 
 Carry gap at ff_hot sample 13
    In the sign-off run of 67ac037 ff_hot sample 13 ended at final code 143 (magnitude 15, negative) with
    0.205 mV. The sample's own deck, rerun with the decision of each cycle printed, gives the same figure
    with the op-amp of 67ac037, and the trial of magnitude 16 ends its cycle with OUT at 0.846 V against the
-   first CMPO inverter's 0.889 V. At 85.6 dB that is about 2 uV from its trip, so the offset at magnitude
-   16 is near zero and the step from 15 to 16 is about 0.2 mV, or 1.7 steps. The search decided correctly
-   and kept the whole gap, as in tt sample 11 (see Carry gap behind a wrong decision). Neither the gain
-   (85.6 dB comparing, 48 dB biasing, with the two residuals within 0.016 mV) nor the range (magnitude 15
-   of 127) is involved. On the current op-amp the same sample ends at the same code with
-   0.085 mV, because the replica and cascode changes since moved its systematic offset by about one step,
-   and all 13 samples that were run at ff_hot lie within 0.086 mV (``signoff sim
-   signoff/lysen_trip.toml opamp_cal --corner ff_hot --samples 13 -j 2``, schematic).
+   first CMPO inverter's 0.889 V. At 85.6 dB that is about 2 uV from its trip, so the offset at magnitude 16
+   is near zero and the step from 15 to 16 is about 0.2 mV, or 1.7 steps. The search decided correctly and
+   kept the whole gap, as in tt sample 11 (see Carry gap behind a wrong decision). Neither the gain (85.6 dB
+   comparing, 48 dB biasing, with the two residuals within 0.016 mV) nor the range (magnitude 15 of 127) is
+   involved. On the op-amp of d33c88e the same sample ends at the same code with 0.085 mV, because the
+   replica and cascode changes since moved its systematic offset by about one step, and all 13 samples that
+   were run at ff_hot lie within 0.086 mV (``signoff sim signoff/lysen_trip.toml opamp_cal --corner ff_hot
+   --samples 13 -j 2``, schematic).
 
 Threshold DAC and ladder
 ------------------------
