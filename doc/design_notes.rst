@@ -306,8 +306,10 @@ Larger load finger on the faster op-amp
    =============== ================ ================ ================ ==================================
 
    Every decision is kept within 8 us, the untrimmed offset is met at the three corners, and the threshold
-   part and the held-code drift fall by a tenth to a fifth. The calibration testbench at tt gives -0.036 to
-   0.139 mV (sample 7 at 0.139 mV). The change is kept.
+   part and the held-code drift fall by a tenth to a fifth. The calibration testbench gives -0.036 to
+   0.139 mV at tt, -0.059 to 0.052 mV at ss_cold and -0.085 to 0.110 mV at ff_hot, so all 48 residuals
+   stay within 0.15 mV. The loop testbench at ss_cold keeps 83.1 degrees, 23.5 dB and 104.5 mV of source
+   headroom. The change is kept.
 
 Carry gap at ff_hot sample 13
    In the sign-off run of 67ac037 ff_hot sample 13 ended at final code 143 (magnitude 15, negative) with
