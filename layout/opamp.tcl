@@ -247,7 +247,7 @@ set units {01 02 11 12 21 22 31 32 41 42 51 52 61 62 h1 h2}
 # to the output pfets, so that OUT and both plates stay local
 set nstart $x
 set x [expr {$x + 2.5}]
-device nfet_01v8 2.5 0.5 32 FIRST drive VSS
+device nfet_01v8 3 0.6 32 FIRST drive VSS
 device nfet_01v8 0.42 0.15 1 CMPM plate1 BALANCE
 device nfet_01v8 0.42 0.15 1 CMPMB plate1 zero0
 tapstrip p VSS [expr {$nstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 11.6}]
@@ -374,14 +374,14 @@ set left [expr {int((-56.5 - $x) / 3.53)}]
 foreach switch [concat [lrange $gates 0 [expr {$left - 1}]] $drains [lrange $gates $left end]] {
     device nfet_01v8 0.42 0.15 1 {*}$switch
 }
-device nfet_01v8 2.5 0.5 64 CLAMP CLAMP BALANCE
-device nfet_01v8 2.5 0.5 4 BALANCE BALANCE VSS
-device nfet_01v8 2.5 0.5 4 BALANCE VGREP VSS
-device nfet_01v8 2.5 0.5 32 MIRROR MIRROR VSS
-device nfet_01v8 2.5 0.5 31 MIRROR FIRST VSS
-device nfet_01v8 2.5 0.5 1 FIRST FIRST VSS
-device nfet_01v8 2.5 0.5 1 CLAMP VDD FIRST
-device nfet_01v8 2.5 0.5 1 CLAMP VDD MIRROR
+device nfet_01v8 3 0.6 64 CLAMP CLAMP BALANCE
+device nfet_01v8 3 0.6 4 BALANCE BALANCE VSS
+device nfet_01v8 3 0.6 4 BALANCE VGREP VSS
+device nfet_01v8 3 0.6 32 MIRROR MIRROR VSS
+device nfet_01v8 3 0.6 31 MIRROR FIRST VSS
+device nfet_01v8 3 0.6 1 FIRST FIRST VSS
+device nfet_01v8 3 0.6 1 CLAMP VDD FIRST
+device nfet_01v8 3 0.6 1 CLAMP VDD MIRROR
 tapstrip p VSS [expr {$nstart + 0.8}] [expr {$x - 0.3}] [expr {$ydiff + 11.6}]
 
 # channels, upper then lower, with a riser for each net in both
