@@ -11,17 +11,17 @@ vref_supply vdd_ref 0 {vdd}
 * PTAT bias as the core presents it, from an ideal PTAT current into one core branch, with the core's
 * own cascode bias
 bvg vg 0 i=1u*(temper+273.15)/300.15
-xref_source1 ref1 vg vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source2 ref2 vg ref1 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source3 ref3 vg ref2 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source4 ref4 vg ref3 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source5 ref5 vg ref4 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source6 ref6 vg ref5 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source7 ref7 vg ref6 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source8 ref8 vg ref7 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source9 ref9 vg ref8 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_source10 ref_drain vg ref9 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xref_cascode vg vc ref_drain vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
+xref_source1 ref1 vg vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source2 ref2 vg ref1 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source3 ref3 vg ref2 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source4 ref4 vg ref3 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source5 ref5 vg ref4 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source6 ref6 vg ref5 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source7 ref7 vg ref6 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source8 ref8 vg ref7 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source9 ref9 vg ref8 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_source10 ref_drain vg ref9 vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xref_cascode vg vc ref_drain vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 xref_copy copy_source vg vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xref_copy_cascode copy vc copy_source vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref_copy_mirror copy copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 .subckt ladder_step TOP BOTTOM VSS
-xr1 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ core R_bias segment, ten in parallel, so R_g is exactly 190 steps
+xr1 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ core R_bias segment, ten in parallel, so R_g is exactly 182.5 steps
 xr2 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 xr3 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 xr4 TOP BOTTOM VSS sky130_fd_pr__res_high_po_0p35 l=13.3
@@ -19,7 +19,8 @@ xp A EN_B B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 p
 
 .subckt ladder ITH IFOOT TH3 TH2 TH1 TH0 VPTAT VDD VSS
 
-* R_g, 19 core segments
+* R_g, 18 1/4 core segments
+* The quarter segment keeps V_PTAT at the code table's with the DAC unit at a tenth of the core current.
 xfoot1 IFOOT foot1 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ core R_bias segment, so R_th tracks R_bias
 xfoot2 foot1 foot2 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 xfoot3 foot2 foot3 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
@@ -38,7 +39,10 @@ xfoot15 foot14 foot15 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 xfoot16 foot15 foot16 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 xfoot17 foot16 foot17 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 xfoot18 foot17 foot18 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot19 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xquarter1 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xquarter2 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xquarter3 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xquarter4 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
 
 * taps, tap0 is IFOOT and tap15 is ITH
 xstep1 tap1 IFOOT VSS ladder_step

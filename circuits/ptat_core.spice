@@ -23,33 +23,33 @@ xrb4 rb3 e8 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.
 xcdec VBE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF against the pair's coupling
 
 * core sources
-* Each branch is eleven DAC units in parallel, ten W=1 L=4 in series under a W=1 L=1 cascode, so the
-* DAC unit is exactly 1/11 of the core current at every temperature. The drain-end device keeps the
+* Each branch is ten DAC units in parallel, ten W=1 L=4 in series under a W=1 L=1 cascode, so the
+* DAC unit is exactly a tenth of the core current at every temperature. The drain-end device keeps the
 * plain name for the headroom read.
 
-xm1_1 s1_1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_2 s1_2 VG s1_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_3 s1_3 VG s1_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_4 s1_4 VG s1_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_5 s1_5 VG s1_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_6 s1_6 VG s1_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_7 s1_7 VG s1_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_8 s1_8 VG s1_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1_9 s1_9 VG s1_8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1 s1 VG s1_9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm1c VBE VC s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
+xm1_1 s1_1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_2 s1_2 VG s1_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_3 s1_3 VG s1_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_4 s1_4 VG s1_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_5 s1_5 VG s1_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_6 s1_6 VG s1_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_7 s1_7 VG s1_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_8 s1_8 VG s1_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1_9 s1_9 VG s1_8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1 s1 VG s1_9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm1c VBE VC s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 
-xm2_1 s2_1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_2 s2_2 VG s2_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_3 s2_3 VG s2_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_4 s2_4 VG s2_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_5 s2_5 VG s2_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_6 s2_6 VG s2_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_7 s2_7 VG s2_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_8 s2_8 VG s2_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2_9 s2_9 VG s2_8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2 s2 VG s2_9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
-xm2c VR VC s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11
+xm2_1 s2_1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_2 s2_2 VG s2_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_3 s2_3 VG s2_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_4 s2_4 VG s2_3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_5 s2_5 VG s2_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_6 s2_6 VG s2_5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_7 s2_7 VG s2_6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_8 s2_8 VG s2_7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2_9 s2_9 VG s2_8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2 s2 VG s2_9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xm2c VR VC s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 
 * copy of the core current
 xmc sc VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=16 for a quarter of the unit current

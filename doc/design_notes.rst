@@ -25,6 +25,27 @@ POR_N after a supply collapse
    The pfet threshold is high enough that a collapse could leave POR_N charged near 0.6 V, so that the
    latch would come back set. An lvt pfet with its gate on VDD drains POR_N while VDD is low.
 
+Unit sources from the DAC unit
+   Each core branch is ten copies of the DAC unit in parallel (ten W=1 L=4 in series under a W=1 L=1
+   cascode, drawn with m=10 and mult=10) in place of one W=1 L=4 source under a W=4 L=1 cascode. The DAC
+   unit is therefore a tenth of the core current whatever the length effects of the stack do with
+   process, temperature and supply. Note that the ten copies share one mismatch draw, so a mismatch run
+   overstates the mismatch of the core's sources.
+
+   The code table and the 27 C trim were made with a DAC unit of about 0.096 of the core current, where
+   thdac had read 0.0926 against its own reference. With eleven units (1/11) the trip bench at tt stopped
+   with HOT low at PT 63 (comparator input -60.7 mV at PT 0, rising 0.73 mV a code), and with ten units
+   HOT was already high at PT 0 (+3.71 mV). The ladder's R_g is therefore shortened (see Threshold DAC and
+   ladder).
+
+Biasing offset with eleven units
+   With eleven units a branch, VG sat 8 mV higher at ss_cold and the loop testbench failed its
+   operating-point check there. The biasing op-amp at code 129 held VR 8.07 mV below VBE (2.46 mV with the
+   single-device core), so the core drop was 37.09 mV against 42.26 mV, with the first stage 18.8 mV out of
+   balance. With ten units VR is 0.16 mV from VBE and the core drop 42.15 mV, with 102.5 mV of source
+   headroom (xrep1c of the biasing op-amp), 72.4 degrees of phase margin and 53.0 dB of gain margin. The
+   figures come from ``signoff sim signoff/lysen_trip.toml loop --corner ss_cold -j 1`` (schematic).
+
 Op-amp
 ------
 
@@ -218,6 +239,22 @@ Unit ratio over temperature
    0.1 % is about 0.15 C at the 125 C code and the 27 C trim can't take it out. The core and the DAC are not
    yet built from one unit device at one current density, and the item is in the pending list.
 
+Unit ratio from one unit device
+   With the core built from the DAC unit, thdac reads the base current against one core branch of ten
+   units fed the ideal PTAT current, under the core's own cascode bias (a W=1 L=16 copy, an nfet mirror
+   and the L=32 diode). From 27 C to 125 C and to -40 C the ratio moves by -0.0069 to +0.0085 % at tt,
+   -0.0069 to +0.0077 % at ss_cold and -0.0077 to +0.0085 % at ff_hot, against 0.1 %. The base current
+   is 1.2997 uA at tt, 13/10 of the core's 1 uA, and the leakage is 0.0014, 0.0018 and 0.0061 % of I_TH.
+   The trim step is 0.830 mV at tt against the 0.8 mV of the budget, because PT5 is one unit and the
+   unit is now larger against R_g than before. The figures come from ``signoff sim signoff/lysen_trip.toml thdac --corner CORNER -j 1`` (schematic).
+
+Foot of 18 1/4 segments
+   A DAC unit of exactly a tenth of the core current put V_PTAT about 4.5 % above the code table's, out
+   of the PT range at 27 C, and a foot of 18 segments put it about 1.3 % below, where the trim at tt
+   landed at PT 42 and the trip errors moved by about 2 C at both ends. R_g is 18 core segments and a
+   quarter segment of four in parallel (182.5 R_s), which brings the trim back to PT 31 at tt and PT 28
+   at ff_hot.
+
 Whole switch
 ------------
 
@@ -302,6 +339,45 @@ Supply shift at ff_hot
    The rising trip of the 125 C code moves 0.371 C from 1.7 to 1.9 V at ff_hot, 0.291 C at tt and 0.279 C
    at ss_cold, against 0.3 C. The comparator threshold read at each supply accounts for 0.025 C of it at
    ff_hot. This is not fixed, and the row is in the pending list.
+
+Supply shift from the unit ratio
+   Operating points of the core, the DAC and the ladder at ff_hot and 125 C, with a bench transconductor
+   in place of the biasing op-amp and the 125 C code (14) and PT 32 held, show what moves the trip. With
+   the single-device core the base current against the core current falls from 1.20974 at 1.7 V to
+   1.20716 at 1.9 V (0.21 %), and V_PTAT - V_BE falls by 1.00 mV, about 0.31 C at 3.2 mV/K, which with
+   the comparator's 0.025 C makes the row's 0.346 C. The core's single W=1 L=4 source under its wide
+   cascode gains current with VDD where the DAC's long stacks do not, so the loop raises VG and the DAC
+   loses current. With each branch built from the DAC unit (eleven units in that run) the ratio is
+   1.18198 at 1.7, 1.8 and 1.9 V and V_PTAT - V_BE moves by 0.016 mV (0.005 C). The runs are ``op`` at
+   each supply in a scratch deck of the blocks (schematic).
+
+   The attempts against the row, each run with ``signoff sim signoff/lysen_trip.toml trip --corner CORNER
+   --out build/DIR -j 1`` on the schematic, are listed below.
+
+   ======================================= ===================================================================
+   Circuit                                 Trip bench
+   ======================================= ===================================================================
+   core from eleven DAC units              tt fails, HOT low at PT 63
+   core from ten DAC units                 tt fails, HOT already high at PT 0
+   ten units, R_g of 18 segments           tt: supply_shift 0.010 C, trip_125 -2.50 C, trip_m40 1.69 to
+                                           2.06 C, hysteresis 1.07 C at PT 42. ff_hot: the 125 C rising
+                                           branch found no pair 0.01 C apart after 6 estimates, and the
+                                           trials put the edge near 122.66 C at 1.7 V and 122.68 C at 1.9 V
+   ten units, R_g of 18 1/4 segments       supply_shift 0.006 C at tt, SSCOLD at ss_cold and 0.017 C at
+                                           ff_hot. trip_125 -1.06, SSC125 and -0.59 C, trip_m40 up to 1.33,
+                                           SSCM40 and 1.28 C, hysteresis 1.09, SSCHYS and 1.10 C
+   ======================================= ===================================================================
+
+   With R_g of 18 segments the trip errors at tt moved by about -2.1 C at the 125 C code and +2.1 C at the
+   -40 C code, because V_PTAT lay about 1.3 % below the code table's and the PTAT trim, which grows with
+   absolute temperature, made up that gain only at 27 C.
+
+Code table after the rebuilt core
+   The generator's block bench does not start the core at tt, on this branch and before the core was
+   rebuilt alike. VG ends at 6 to 9 V, above VDD, driven by the bench transconductor while VR sits 0.2 to
+   0.4 V above VBE, so the table was not made again. One such point costs 9 CPU-seconds at tt and 35 at
+   ff_hot, and a whole table needs 134 points. The ladder's foot is sized instead to keep V_PTAT at the
+   table's (see Threshold DAC and ladder, Foot of 18 1/4 segments).
 
 Code table between DAC codes
    A first pass measured three DAC codes and interpolated the others, which is exact only while every unit
