@@ -363,9 +363,9 @@ Supply shift from the unit ratio
                                            2.06 C, hysteresis 1.07 C at PT 42. ff_hot: the 125 C rising
                                            branch found no pair 0.01 C apart after 6 estimates, and the
                                            trials put the edge near 122.66 C at 1.7 V and 122.68 C at 1.9 V
-   ten units, R_g of 18 1/4 segments       supply_shift 0.006 C at tt, SSCOLD at ss_cold and 0.017 C at
-                                           ff_hot. trip_125 -1.06, SSC125 and -0.59 C, trip_m40 up to 1.33,
-                                           SSCM40 and 1.28 C, hysteresis 1.09, SSCHYS and 1.10 C
+   ten units, R_g of 18 1/4 segments       supply_shift 0.006 C at tt, 0.003 C at ss_cold and 0.017 C at
+                                           ff_hot. trip_125 -1.06, -0.71 and -0.59 C, trip_m40 up to 1.33,
+                                           1.34 and 1.28 C, hysteresis 1.09, 1.12 and 1.10 C
    ======================================= ===================================================================
 
    With R_g of 18 segments the trip errors at tt moved by about -2.1 C at the 125 C code and +2.1 C at the
