@@ -368,6 +368,10 @@ Supply shift from the unit ratio
                                            1.34 and 1.28 C, hysteresis 1.09, 1.12 and 1.10 C
    ======================================= ===================================================================
 
+   With the last circuit the switch testbench at tt (``signoff sim signoff/lysen_trip.toml switch --corner
+   tt -j 1``, schematic) gives core_shift_pct 0.00003, code_settle_us 5.30 and idd_ua 15.33 at both
+   ramps, against 14.37 uA before, because the DAC unit carries a tenth of the core current.
+
    With R_g of 18 segments the trip errors at tt moved by about -2.1 C at the 125 C code and +2.1 C at the
    -40 C code, because V_PTAT lay about 1.3 % below the code table's and the PTAT trim, which grows with
    absolute temperature, made up that gain only at 27 C.
