@@ -1,9 +1,18 @@
 opamp trim and decision testbench
 
-* bench ptat bias into a diode-connected unit and its own cascode diode
+* bench ptat bias into one core branch, ten DAC units under their cascodes
 bptat biasgate 0 i=1u*(temper+273.15)/300.15
-xbias1 biassource VG supply supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias2 biasgate VC biassource supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias1 bias1 VG supply supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias2 bias2 VG bias1 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias3 bias3 VG bias2 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias4 bias4 VG bias3 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias5 bias5 VG bias4 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias6 bias6 VG bias5 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias7 bias7 VG bias6 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias8 bias8 VG bias7 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias9 bias9 VG bias8 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbias10 biassource VG bias9 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbiasc biasgate VC biassource supply sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 rbias biasgate VG 1
 * VC as the core makes it, from a quarter of the unit current through two nfet mirrors
 bcopy supply copy i=0.25u*(temper+273.15)/300.15
