@@ -345,6 +345,15 @@ Carry gap at ff_hot sample 13
    were run at ff_hot lie within 0.086 mV (``signoff sim signoff/lysen_trip.toml opamp_cal --corner ff_hot
    --samples 13 -j 2``, schematic).
 
+Bias from a core branch of DAC units
+   Once each core branch is ten DAC units, the op-amp testbenches take VG from one such branch under its
+   cascode instead of a single W=1 L=4 device. The op-amp's single-device sources then carry about 4 % more
+   current for the same core current, as in the switch. With that bias opamp_trim gives untrimmed offsets of
+   2.99 mV at tt and 3.34 mV at ss_cold (3 sigma), and opamp_cal has tt sample 10 at -0.293 mV at final code
+   15, a carry gap from magnitude 15 to 16 (``signoff sim signoff/lysen_trip.toml opamp_trim`` and
+   ``opamp_cal`` at tt and ss_cold, schematic). Both rows are in the pending list. The decision row stays met
+   at tt and ss_cold. The switch testbench at tt draws 18.7 uA against 20 uA.
+
 Threshold DAC and ladder
 ------------------------
 
