@@ -12,7 +12,7 @@ xbias7 bias7 VG bias6 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xbias8 bias8 VG bias7 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 xbias9 bias9 VG bias8 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
 xbias10 biassource VG bias9 supply sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
-xbiasc biasgate VC biassource supply sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xbiasc biasgate VC biassource supply sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 rbias biasgate VG 1
 * VC as the core makes it, from a quarter of the unit current through two nfet mirrors
 bcopy supply copy i=0.25u*(temper+273.15)/300.15

@@ -354,6 +354,14 @@ Bias from a core branch of DAC units
    ``opamp_cal`` at tt and ss_cold, schematic). Both rows are in the pending list. The decision row stays met
    at tt and ss_cold. The switch testbench at tt draws 18.7 uA against 20 uA.
 
+Operating points of the trim testbench with a core branch
+   With VG from a core branch of ten series units and its cascode as ten parallel W=1 L=1 devices, every
+   operating point of the trim testbench at tt fell back to gmin stepping (120 in one sample against 16
+   before), and opamp_trim took 39 minutes of run time at tt in CI, which put the whole run at 204
+   CPU-minutes. The cascode is now one W=10 L=1 device, electrically the same, and one tt sample takes 53 s
+   against 88 s with the same figures (untrimmed offset 0.6628 mV, decision 5.75 us). The stack itself is
+   kept, because a single W=1 L=4 reference moves that sample's untrimmed offset by 1.5 mV.
+
 Threshold DAC and ladder
 ------------------------
 
