@@ -123,8 +123,10 @@ cut of the switch, and were worked through the same way.
        temperatures, as a project row that feeds the model
      - opamp_trim ``offset_drift_mv`` and ``offset_drift_worst_mv`` (row offset_drift, 0.426 mV from the
        budget's 0.71 of the 0.6 mV threshold part)
-     - unmet: 3 sigma bounds up to 1.97, 2.00 and 2.08 mV at tt, ss_cold and ff_hot, nearly all from a code
-       found at -40 C and read at 125 C, listed in signoff/pending; the model does not take it up yet
+     - unmet: 3 sigma bounds up to 1.76, 1.68 and 2.02 mV at tt, ss_cold and ff_hot in the sign-off run of
+       3ab4dd3, nearly all from a code found at -40 C and read at 125 C. The first-stage load reaches the input
+       about 2.2 times as strongly in the threshold part as in the offset; five attempts are recorded in the
+       design notes and the row is listed in signoff/pending. The model does not take it up yet
    * - DR16
      - the cold alarm is HOT falling, which comes below the rising trip, so a rising-edge row misses it
      - medium
@@ -141,10 +143,10 @@ cut of the switch, and were worked through the same way.
        samples (row decision)
      - fixed in the testbench: no follower and no oscillation, and two runs of ss_cold sample 15 agree
        (-0.0745 mV). Row residual_offset_mismatch has 46 of 48 values within 0.15 mV in the sign-off run of
-       67ac037; tt sample 11 gives -0.217 mV from a trial about 1 uV from its trip just above a carry gap of
-       2.6 steps, and ff_hot sample 13 gives 0.205 mV, not traced yet, both listed in signoff/pending. The
-       op-amp's gain in its biasing position is 47 to 59 dB against the 90 dB budget. decision_ok is judged
-       over the 16 samples at every corner
+       3ab4dd3: sample 10 ends at code 15 at tt (-0.293 mV) and ff_hot (-0.188 mV), a carry gap from
+       magnitude 15 to 16. Four attempts are recorded, each of which put all 48 within on the testbench bias
+       of its time, and the row is listed in signoff/pending. decision_ok is met over the 16 samples at every
+       corner
    * - DR18
      - the core current depends on the alarm state at ff_hot, because the biasing loop has little gain there
      - high
@@ -153,11 +155,11 @@ cut of the switch, and were worked through the same way.
      - switch ``core_shift_pct`` (row core_shift), trip ``hysteresis_125_c`` at ff_hot
      - core_shift met: the shift came from the swap's off lvt pfets leaking 0.2 uA into VG at ff_hot, and
        with the swap's gates rebuilt core_shift_pct is 0.00005, 0.0004 and 0.033 % at tt, ss_cold and ff_hot
-       (sign-off run of 67ac037, schematic). Source headroom met with a lower VC and wider cascodes:
-       loop ``source_headroom_mv`` 179.3, 104.0 and 260.7 mV at tt, ss_cold and ff_hot (row
-       source_headroom, schematic). The biasing op-amp's gain is 56 to 73 dB over the tt samples against
-       90 dB, because its second-stage source takes its gate from its own output, and is listed in
-       signoff/pending
+       (sign-off run of 67ac037, schematic), and 0.00003, 0.00015 and 0.018 % in the sign-off run of 3ab4dd3.
+       Source headroom met with a lower VC and wider cascodes: loop ``source_headroom_mv`` 202.4, 106.5 and
+       211.5 mV at tt, ss_cold and ff_hot (row source_headroom, sign-off run of 3ab4dd3, schematic). The
+       op-amp's gain in its biasing position is 52.6 to 78.2 dB against 90 dB, cause not found, and is listed
+       in signoff/pending
    * - DR19
      - no trip row has a figure, because a trip trial cost about 100 s
      - high
@@ -179,8 +181,10 @@ cut of the switch, and were worked through the same way.
      - medium
      - thdac prints the ratio change, and above 0.1 % core and DAC are built from one unit device
      - thdac ``ratio_drift_pct``, trip_125 at every corner
-     - unmet: -0.44 to -0.52 % at 125 C and +0.31 to +0.41 % at -40 C; the rebuild is not done and is in
-       signoff/pending. trip_125 is met at every corner
+     - met: each core branch is ten DAC units, and thdac ``ratio_drift_pct`` is within -0.0077 to +0.0085 %
+       at tt, ss_cold and ff_hot (thdac runs at each corner, schematic). trip_125 is met at every corner in the
+       sign-off run of 3ab4dd3 (-0.72, -0.63 and -1.23 C); the code table was not regenerated for the rebuilt
+       core, and the ladder foot was shortened to fit it
    * - DR22
      - the trim step error is far above the 0.3-step row, with no known cause
      - medium
@@ -188,8 +192,8 @@ cut of the switch, and were worked through the same way.
        mismatch, and the cause is fixed first
      - opamp_trim ``carry_*_lsb`` and ``step_error_lsb`` (row trim_step_error)
      - unmet and explained: no systematic part (0.031 LSB without mismatch), finger threshold mismatch of
-       0.20 to 0.27 LSB a finger; the row would need 180 to 220 times the finger area, listed in
-       signoff/pending
+       0.20 to 0.27 LSB a finger; the row would need 180 to 220 times the finger area. 3 sigma bounds up to
+       10.47 LSB at ss_cold in the sign-off run of 3ab4dd3, listed in signoff/pending
    * - DR23
      - a code change kicks the core, and the hysteresis can latch the kick
      - high
@@ -197,5 +201,5 @@ cut of the switch, and were worked through the same way.
        settling after a code change is quoted
      - switch ``code_settle_us``; the trip bench reaches every falling edge by a temperature step from the
        rising branch and reads the comparator input on its branch
-     - reduced: 5 pF on VBE, switch ``code_kick_pct`` 19.1 % at tt and 38.6 % at ss_cold (about 89 % at
-       ss_cold before), code_settle_us 5.7 and 11.9 us (schematic, switch testbench at each corner)
+     - reduced: 5 pF on VBE, switch ``code_kick_pct`` 23.4, 40.0 and 6.9 % at tt, ss_cold and ff_hot (about
+       89 % at ss_cold before), code_settle_us 4.1, 8.1 and 8.9 us (sign-off run of 3ab4dd3, schematic)

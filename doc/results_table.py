@@ -3,6 +3,7 @@ figure and the status of each row, and its values (spec/values.csv) for the spre
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -27,7 +28,8 @@ def signoff_table(path, config):
     names = rows(config)
     table = {}
     for line in Path(path).read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a pipe inside a cell, as in |Vds|, is escaped in the table
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise ValueError(f"{path}: cannot read the line {line!r}")
         about, limit, worst, unit, where, _, _, status = cells

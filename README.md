@@ -23,13 +23,14 @@ polarity of their own output, one biasing the PTAT core while the other is searc
 
 ## Results
 
-Figures of the sign-off run that .ci/run made on a clean clone of commit 67ac037 on 2026-12-24. The
-columns tt, ss_cold and ff_hot give the least and the greatest value that the benches printed at each
-corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch samples they are
-the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where and Sign-off are
-copied from sign-off's own table of that run (`doc/results_table.py` lays the two out). The switch's
-configuration ended SIGNOFF OPEN: every row that missed is listed in `signoff/pending`, and the rows of
-the model, the logic bench and the flow are not built yet. The drawn cells' configuration ended SIGNOFF PASS.
+Figures of the sign-off run that .ci/run made on a clean clone of commit 3ab4dd3 on 2026-12-24 (the clone held
+the same tree under an earlier message of that commit). The columns tt, ss_cold and ff_hot give the least and the
+greatest value that the benches printed at each corner, over every condition and sample. For the rows judged
+on 3 sigma over 16 mismatch samples they are the bounds of the mean plus or minus 3 sigma, as sign-off
+computed them. Worst, Where and Sign-off are copied from sign-off's own table of that run
+(`doc/results_table.py` lays the two out). The switch's configuration ended SIGNOFF OPEN: every row that
+missed is listed in `signoff/pending`, and the rows of the model, the logic bench and the flow are not built
+yet. The drawn cells' configuration ended SIGNOFF PASS.
 
 The switch (`signoff/lysen_trip.toml`), from the schematic:
 
@@ -37,17 +38,17 @@ The switch (`signoff/lysen_trip.toml`), from the schematic:
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 |  |  | 0 | tt ramp_us=1 | met on the schematic |
 | function | at most 0 | 0 | 0 | 0 | 0 | tt ramp_us=1 | met on the schematic |
-| residual_offset | at least -0.15, at most 0.15 mV | -0.003526 to 0.006026 | -0.007689 to 0.003925 | 0.07656 to 0.08464 | 0.084639 mV | ff_hot ramp_us=1 | met on the schematic |
-| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.2165 to 0.06087 | -0.07471 to 0.1175 | -0.1209 to 0.2052 | -0.21652 mV | tt sample 11 | missed on the schematic |
+| residual_offset | at least -0.15, at most 0.15 mV | 0.02229 to 0.02691 | -0.05509 to -0.04671 | 0.006365 to 0.007508 | -0.055085 mV | ss_cold ramp_us=1 | met on the schematic |
+| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.2933 to 0.1 | -0.04305 to 0.07294 | -0.1877 to 0.06018 | -0.29334 mV | tt sample 10 | missed on the schematic |
 | rdy_time | at most 400 us | 240.6 to 264.1 | 245 to 264 | 235.5 to 264.1 | 264.12 us | ff_hot ramp_us=1 | met on the schematic |
-| supply_current | at most 20 uA | 14.37 to 14.37 |  |  | 14.372 uA | tt ramp_us=1 | met on the schematic |
-| core_start | at most 100 us | 0 to 7.46 | 0.7984 to 10.23 | 0 to 6.577 | 10.228 us | ss_cold ramp_us=1 | met on the schematic |
-| loop_phase_margin | at least 60 deg | 68.45 | 74.95 | 84.87 | 68.447 deg | tt | met on the schematic |
-| loop_gain_margin | at least 10 dB | 17.35 | 13.21 | 49.76 | 13.21 dB | ss_cold | met on the schematic |
-| trip_125 | at least -2, at most 2 C | -0.3866 | 0.0492 | -0.7292 | -0.7292 C | ff_hot | met on the schematic |
-| trip_m40 | at least -2.5, at most 2.5 C | -0.4135 to -0.04 | -1.087 to -0.7182 | 0.187 to 0.5642 | -1.0873 C | ss_cold | met on the schematic |
-| supply_shift | at least -0.3, at most 0.3 C | 0.2855 | 0.2778 | 0.3455 | 0.3455 C | ff_hot | missed on the schematic |
-| hysteresis_125 | at least 0.5, at most 2 C | 1.075 | 1.103 | 1.067 | 1.0674 C | ff_hot | met on the schematic |
+| supply_current | at most 20 uA | 18.68 |  |  | 18.682 uA | tt ramp_us=1 | met on the schematic |
+| core_start | at most 100 us | 0 to 9.038 | 0 to 11.96 | 0 to 8.412 | 11.96 us | ss_cold ramp_us=1 | met on the schematic |
+| loop_phase_margin | at least 60 deg | 72.56 | 66.81 | 79.42 | 66.806 deg | ss_cold | met on the schematic |
+| loop_gain_margin | at least 10 dB | 50.19 | 19.53 | 50.14 | 19.528 dB | ss_cold | met on the schematic |
+| trip_125 | at least -2, at most 2 C | -0.7218 | -0.6317 | -1.232 | -1.2324 C | ff_hot | met on the schematic |
+| trip_m40 | at least -2.5, at most 2.5 C | 0.6474 to 1.021 | 0.5755 to 0.944 | 0.6357 to 1.012 | 1.0209 C | tt | met on the schematic |
+| supply_shift | at least -0.3, at most 0.3 C | 0.0054 | 0.0033 | 0.0128 | 0.0128 C | ff_hot | met on the schematic |
+| hysteresis_125 | at least 0.5, at most 2 C | 1.088 | 1.118 | 1.046 | 1.0462 C | ff_hot | met on the schematic |
 | trip_error_model | at least -1.5, at most 1.5 C |  |  |  |  |  | not measured |
 | trip_error_model_cold | at least -2, at most 2 C |  |  |  |  |  | not measured |
 | trip_error_stretch | at least -0.75, at most 0.75 C |  |  |  |  |  | not measured (stretch) |
@@ -57,41 +58,53 @@ The switch (`signoff/lysen_trip.toml`), from the schematic:
 | flow_setup_slack | at least 0 ns |  |  |  |  |  | not measured |
 | flow_hold_slack | at least 0 ns |  |  |  |  |  | not measured |
 | flow_violations | at most 0 |  |  |  |  |  | not measured |
-| untrimmed_offset | at least -3, at most 3 mV | -3.522 to 3.54 | -3.817 to 3.944 | -3.643 to 3.044 | 3.9441 mV | ss_cold, 3sigma of 16 samples | missed on the schematic |
-| trim_step_error | at least -0.3, at most 0.3 LSB | -5.703 to 5.583 | -7.842 to 9.28 | -4.698 to 4.637 | 9.2803 LSB | ss_cold, 3sigma of 16 samples | missed on the schematic |
+| untrimmed_offset | at least -3, at most 3 mV | -2.987 to 2.949 | -3.225 to 3.337 | -3.058 to 2.354 | 3.3371 mV | ss_cold, 3sigma of 16 samples | missed on the schematic |
+| trim_step_error | at least -0.3, at most 0.3 LSB | -4.646 to 5.601 | -9.219 to 10.47 | -3.88 to 4.694 | 10.47 LSB | ss_cold, 3sigma of 16 samples | missed on the schematic |
 | decision | at least 1 | 1 | 1 | 1 | 1 | tt sample 1 | met on the schematic |
-| threshold_offset | at least -0.6, at most 0.6 mV | -5.485 to 6.538 | -5.389 to 6.231 | -4.62 to 7.389 | 7.3889 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
-| offset_drift | at least -0.426, at most 0.426 mV | -1.968 to 1.589 | -2 to 1.641 | -2.081 to 1.173 | -2.0812 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
-| dac_leakage | at least -0.02, at most 0.02 % | 0.001536 | 0.001962 | 0.006602 | 0.0066016 % | ff_hot | met on the schematic |
+| threshold_offset | at least -0.6, at most 0.6 mV | -4.855 to 6.114 | -4.74 to 5.822 | -4.337 to 7.124 | 7.1236 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
+| offset_drift | at least -0.426, at most 0.426 mV | -1.764 to 1.437 | -1.684 to 1.178 | -2.024 to 1.263 | -2.0236 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
+| dac_leakage | at least -0.02, at most 0.02 % | 0.001403 | 0.001783 | 0.00612 | 0.0061196 % | ff_hot | met on the schematic |
 | por_edges | at least 1, at most 1 | 1 | 1 | 1 | 1 | tt ramp_us=1 | met on the schematic |
-| centred_residual | at least -0.6, at most 0.6 LSB | -0.3567 to 0.4612 | -0.3724 to 0.5024 | -0.3014 to 0.4731 | 0.50236 LSB | ss_cold | met on the schematic |
-| core_shift | at most 0.1 % | 4.693e-05 to 4.724e-05 | 0.0004025 to 0.0004076 | 0.03273 to 0.03273 | 0.032727 % | ff_hot ramp_us=100 | met on the schematic |
+| centred_residual | at least -0.6, at most 0.6 LSB | -0.3902 to 0.4248 | -0.4054 to 0.462 | -0.3639 to 0.4103 | 0.462 LSB | ss_cold | met on the schematic |
+| core_shift | at most 0.1 % | 2.576e-05 to 2.644e-05 | 0.0001484 to 0.0001547 | 0.01775 to 0.01776 | 0.017757 % | ff_hot ramp_us=100 | met on the schematic |
+| source_headroom | at least 100 mV | 202.4 | 106.5 | 211.5 | 106.46 mV | ss_cold | met on the schematic |
 
-The drawn op-amp and swap (`signoff/opamp.toml`): DRC with no violation, LVS matched (581 devices and 16
-ports for the op-amp, 22 devices and 15 ports for the swap), capacitance extracted, and the planted layout
-fault caught by LVS. Its row simulates opamp_cal with both the op-amp and the swap extracted, in
-the same CI run, where `signoff run signoff/opamp.toml` ended SIGNOFF PASS (extracted layout):
+The drawn op-amp and swap (`signoff/opamp.toml`): DRC with no violation, LVS matched, capacitance
+extracted, and the planted layout fault caught by LVS. Its row simulates opamp_cal with both the op-amp and
+the swap extracted, in the same CI run, where `signoff run signoff/opamp.toml` ended SIGNOFF PASS (extracted
+layout):
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
 |---|---|---|---|---|---|---|---|
-| residual_offset | at least -0.15, at most 0.15 mV | 0.01766 | 0.05722 | 0.1045 | 0.10448 mV | ff_hot | met |
+| residual_offset | at least -0.15, at most 0.15 mV | 0.01743 | -0.06361 | -0.00258 | -0.063612 mV | ss_cold | met |
 
-The trip rows come from the trip bench, which finds each edge from the comparator input on its own branch
-against the comparator op-amp's threshold read in the loop at the same temperature and supply (see the
-design notes, *Slow comparator in a transient trial*). The whole CI run took 16.9 minutes of wall time on 8 cores and 122 CPU-minutes (user 119.7, system 2.3). The time of each bench was not measured again in that run. In the earlier run of 8ab4e69 (15.8 minutes and 113 CPU-minutes in all), from the times of their run folders (which read a little high while the machine is loaded), switch took about 36 CPU-minutes, opamp_trim 21, opamp_cal 11, loop 8, thdac 1 and the drawn op-amp's configuration about 2. The trip bench took 25 minutes of wall time over its three corners on three workers each, about 33 CPU-minutes (11 to 13 a corner in separate `make sim` and `signoff sim` runs).
+The switch testbench also prints the settling after a code change (`code_settle_us`: 4.1, 8.1 and 8.9 us at
+tt, ss_cold and ff_hot) and the core's largest excursion after a code change (`code_kick_pct`: 23.4, 40.0
+and 6.9 %). The trip rows come from the trip bench, which finds each edge from the comparator input on its
+own branch against the comparator op-amp's threshold read in the loop at the same temperature and supply
+(see the design notes, *Slow comparator in a transient trial*).
+
+The whole CI run took 26.2 minutes of wall time on 8 cores and 184.7 CPU-minutes (user 182.0, system 2.7),
+against 45 minutes and 200 CPU-minutes. `doc/bench_times.py` gives each bench's time from the spans of its
+run logs and the trip trials' own CPU seconds: switch 53.5 minutes, opamp_trim 63.5, trip 42.6, opamp_cal
+18.8, loop 15.3, thdac 1.1 and the drawn cells' configuration 1.2. These spans add up to 194.8 minutes,
+more than the measured CPU time, because more runs than cores were active for part of the run, so each
+figure is an upper bound.
 
 ## Layout
 
 ![op-amp layout](doc/opamp_layout.png)
 
-The op-amp is drawn by `layout/opamp.tcl` from the PDK's device generators (area 194,140 um2). The base
+The op-amp is drawn by `layout/opamp.tcl` from the PDK's device generators (area 206,200 um2). The base
 fingers and both halves of every trim unit share one centroid in one array of pfet_01v8_lvt fingers with
-a ring of dummies. The swap is drawn by `layout/swap.tcl` in the same way, pfets in one well above a
-channel and nfets below it, one device for each switch (area 2,637 um2). Both are extracted with
-capacitance only, and opamp_cal is signed off on both extracted netlists. The whole switch still simulates
-the schematics of both, because the extracted op-amp misses the search decision in opamp_trim: its output
-and first-stage nodes carry more wiring than the decision allows (see the design notes, *Decision of the
-extracted op-amp*).
+a ring of dummies. The second stage sits beside the output pfets, so OUT is a short local net (9.6 fF of
+wiring), and each trim drain bus reaches only the rows that it serves. The swap is drawn by `layout/swap.tcl`
+in the same way, pfets in one well above a channel and nfets below it, one device for each switch (area
+2,637 um2). Both are extracted with capacitance only, and opamp_cal is signed off on both extracted
+netlists. The whole switch still simulates the schematics of both, because the extracted op-amp misses the
+search decision in opamp_trim (9.37, 10.18 and 8.76 us at tt, ss_cold and ff_hot on the nominal sample
+against 8 us): each first-stage node still carries about 1.1 pF of wiring inside the input array (see the
+design notes, *Floorplan for the search decision*).
 
 ## Pins
 
@@ -119,7 +132,7 @@ at tt and is written by `make table` from block simulations.
 | `layout/` | the op-amp's and the swap's layouts as Magic Tcl scripts from the PDK's device generators, their checks and the op-amp's picture |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the switch (`lysen_trip.toml`) and of the drawn op-amp and swap (`opamp.toml`), the locked limits and the pending list |
-| `doc/` | design review, design notes and the picture of the op-amp's layout |
+| `doc/` | design review, design notes, the picture of the op-amp's layout, and the scripts that lay out the README's results (`results_table.py`) and the time of each bench (`bench_times.py`) from a sign-off run |
 
 ## Set-up and use
 
@@ -135,7 +148,7 @@ whole switch up on a supply ramp at 27 C and 1.8 V, calibrates it, trims PT at 2
 finds both trip points of the 125 C and -40 C codes from each alarm state at the corner's supply, and the
 rising trip of the 125 C code at 1.7 and 1.9 V. With TEMP set, the switch is powered up and calibrated
 again at TEMP with PT held before the trips are found. It is the trip bench of the sign-off configuration
-and takes about 8 minutes of wall time and 11 CPU-minutes at tt on three workers.
+and takes about 12 minutes of wall time and 13 CPU-minutes at tt on three workers.
 `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and both residual
 offsets. `make layout` draws the op-amp and the swap, extracts them with capacitance only, and runs DRC in Magic
 and LVS in netgen against `circuits/opamp.spice` and `circuits/swap.spice`. Both are signed off in
