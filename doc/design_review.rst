@@ -166,8 +166,8 @@ cut of the switch, and were worked through the same way.
      - each trial starts from a settled state of its own branch, each edge comes from two trials on its
        branch and a confirming pair 0.01 C apart, three workers side by side
      - trip bench at every corner in CI
-     - met: the trip bench runs in CI at every corner in about 8 minutes of wall time and 11 to 13
-       CPU-minutes a corner. The comparator's static threshold is read in the loop, because the comparator
+     - met: the trip bench runs in CI at every corner, 42.6 CPU-minutes over the three corners in the
+       sign-off run of 3ab4dd3 (run-log spans and trial CPU, an upper bound). The comparator's static threshold is read in the loop, because the comparator
        integrates through its Miller capacitor (see the design notes)
    * - DR20
      - the loop gain is taken around an operating point that only the transient fallback found
