@@ -103,7 +103,8 @@ in the same way, pfets in one well above a channel and nfets below it, one devic
 2,637 um2). Both are extracted with capacitance only, and opamp_cal is signed off on both extracted
 netlists. The whole switch still simulates the schematics of both, because the extracted op-amp misses the
 search decision in opamp_trim (9.37, 10.18 and 8.76 us at tt, ss_cold and ff_hot on the nominal sample
-against 8 us): each first-stage node still carries about 1.1 pF of wiring inside the input array (see the
+against 8 us, extracted, from `signoff sim ... opamp_trim --samples 0` runs outside CI on a copy of the
+configuration with the op-amp's layout keys): each first-stage node still carries about 1.1 pF of wiring inside the input array (see the
 design notes, *Floorplan for the search decision*).
 
 ## Pins
@@ -148,7 +149,8 @@ whole switch up on a supply ramp at 27 C and 1.8 V, calibrates it, trims PT at 2
 finds both trip points of the 125 C and -40 C codes from each alarm state at the corner's supply, and the
 rising trip of the 125 C code at 1.7 and 1.9 V. With TEMP set, the switch is powered up and calibrated
 again at TEMP with PT held before the trips are found. It is the trip bench of the sign-off configuration
-and takes about 12 minutes of wall time and 13 CPU-minutes at tt on three workers.
+and took 11.5 minutes of wall time and 13 CPU-minutes at tt on three workers in a `signoff sim` run of the
+trip bench while other benches shared the machine.
 `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and both residual
 offsets. `make layout` draws the op-amp and the swap, extracts them with capacitance only, and runs DRC in Magic
 and LVS in netgen against `circuits/opamp.spice` and `circuits/swap.spice`. Both are signed off in
