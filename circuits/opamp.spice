@@ -1,37 +1,9 @@
 * one input finger, the unit of every ratio in the pair
+* A trim half of n fingers is one device with m and mult equal to n, which draws one mismatch value at
+* the half's area, as the base does.
 .subckt opamp_finger d g s b
 xm d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=2 for matching, w=0.42 sets the step
 .ends opamp_finger
-
-.subckt opamp_finger2 d g s b
-x1 d g s b opamp_finger
-x2 d g s b opamp_finger
-.ends opamp_finger2
-
-.subckt opamp_finger4 d g s b
-x1 d g s b opamp_finger2
-x2 d g s b opamp_finger2
-.ends opamp_finger4
-
-.subckt opamp_finger8 d g s b
-x1 d g s b opamp_finger4
-x2 d g s b opamp_finger4
-.ends opamp_finger8
-
-.subckt opamp_finger16 d g s b
-x1 d g s b opamp_finger8
-x2 d g s b opamp_finger8
-.ends opamp_finger16
-
-.subckt opamp_finger32 d g s b
-x1 d g s b opamp_finger16
-x2 d g s b opamp_finger16
-.ends opamp_finger32
-
-.subckt opamp_finger64 d g s b
-x1 d g s b opamp_finger32
-x2 d g s b opamp_finger32
-.ends opamp_finger64
 
 * two fingers in series carry half a finger's current
 .subckt opamp_finger_series d g s b
@@ -56,13 +28,6 @@ xi1 SELA1 VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__inv_1
 xn2 BIT SIGN VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__nand2_1
 xi2 SELB2 VSS VSS VDD VDD SELA2 sky130_fd_sc_hd__inv_1
 .ends opamp_select
-
-.subckt opamp_load4 d g s
-xm1 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load, drive and clamp share this finger
-xm2 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm4 d g s s sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends opamp_load4
 
 .subckt opamp INP INN OUT TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPM VG VC VDD VSS
 
@@ -90,20 +55,20 @@ xsel6 TRIM6 TRIM7 SIGNB sa61 sb61 sa62 sb62 VDD VSS opamp_select
 xselh CMPMB TRIM7 SIGNB sah1 sbh1 sah2 sbh2 VDD VSS opamp_select
 
 * trim units, two halves each
-xu01 d01 g01 tail tail opamp_finger
-xu02 d02 g02 tail tail opamp_finger
-xu11 d11 g11 tail tail opamp_finger2
-xu12 d12 g12 tail tail opamp_finger2
-xu21 d21 g21 tail tail opamp_finger4
-xu22 d22 g22 tail tail opamp_finger4
-xu31 d31 g31 tail tail opamp_finger8
-xu32 d32 g32 tail tail opamp_finger8
-xu41 d41 g41 tail tail opamp_finger16
-xu42 d42 g42 tail tail opamp_finger16
-xu51 d51 g51 tail tail opamp_finger32
-xu52 d52 g52 tail tail opamp_finger32
-xu61 d61 g61 tail tail opamp_finger64
-xu62 d62 g62 tail tail opamp_finger64
+xu01 d01 g01 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1 $ each half the pair's finger times its weight
+xu02 d02 g02 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+xu11 d11 g11 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xu12 d12 g12 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xu21 d21 g21 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xu22 d22 g22 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xu31 d31 g31 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xu32 d32 g32 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xu41 d41 g41 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xu42 d42 g42 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xu51 d51 g51 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xu52 d52 g52 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xu61 d61 g61 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+xu62 d62 g62 tail tail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 xuh1 dh1 gh1 tail tail opamp_finger_series
 xuh2 dh2 gh2 tail tail opamp_finger_series
 
@@ -127,27 +92,9 @@ xsh2 gh2 dh2 INP INN FIRST MIRROR sah2 sbh2 VDD VSS opamp_steer
 * first-stage load
 * One diode finger on FIRST and a follower clamp on each side set the first-stage gain near 30
 * and hold its swing to about 0.1 V, so a search decision settles well inside a cycle.
-xloadb1 MIRROR MIRROR VSS opamp_load4
-xloadb2 MIRROR MIRROR VSS opamp_load4
-xloadb3 MIRROR MIRROR VSS opamp_load4
-xloadb4 MIRROR MIRROR VSS opamp_load4
-xloadb5 MIRROR MIRROR VSS opamp_load4
-xloadb6 MIRROR MIRROR VSS opamp_load4
-xloadb7 MIRROR MIRROR VSS opamp_load4
-xloadb8 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadb9 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadb10 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadb MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=31 mult=31 $ load, drive and clamp share this finger
 xloadbh MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the FIRST diode
-xloada1 FIRST MIRROR VSS opamp_load4
-xloada2 FIRST MIRROR VSS opamp_load4
-xloada3 FIRST MIRROR VSS opamp_load4
-xloada4 FIRST MIRROR VSS opamp_load4
-xloada5 FIRST MIRROR VSS opamp_load4
-xloada6 FIRST MIRROR VSS opamp_load4
-xloada7 FIRST MIRROR VSS opamp_load4
-xloada8 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloada9 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloada10 FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloada FIRST MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=31 mult=31
 xloadd FIRST FIRST VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the first-stage gain
 xclampa VDD CLAMP FIRST VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclampb VDD CLAMP MIRROR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -156,14 +103,7 @@ xclampb VDD CLAMP MIRROR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 p
 xsrc source VG VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one and a half units, the side current of the pair
 xsrcc OUT VC source VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide and short, so the unit keeps 100 mV over saturation at ss_cold
 xcasc OUT CASN drive VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode for gain
-xdrive1 drive FIRST VSS opamp_load4 $ load finger density
-xdrive2 drive FIRST VSS opamp_load4
-xdrive3 drive FIRST VSS opamp_load4
-xdrive4 drive FIRST VSS opamp_load4
-xdrive5 drive FIRST VSS opamp_load4
-xdrive6 drive FIRST VSS opamp_load4
-xdrive7 drive FIRST VSS opamp_load4
-xdrive8 drive FIRST VSS opamp_load4
+xdrive drive FIRST VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=32 mult=32 $ load finger density
 
 * replicas and bias
 xrep1 rep1s VG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA
