@@ -4,7 +4,7 @@ vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 10
 
 xcore vbe vr vg vc porn vdd 0 ptat_core
-xbias binp vbe out vdd 0 0 0 0 0 0 vdd 0 vg vc vdd 0 opamp $ trim code 129, where the search leaves it at every corner without mismatch
+xbias binp vbe out 0 0 0 0 0 0 0 vdd 0 vg vc vdd 0 opamp $ trim code 1, within two steps of where the search leaves it at every corner without mismatch
 
 * Middlebrook double injection at the op-amp output
 vinj gate out dc 0 ac 0
@@ -57,6 +57,15 @@ if abs(vr_vbe_mv) > 13
 end
 if porn < 0.5*v(vdd)
   echo "error: POR_N is low in the operating point"
+  quit 1
+end
+
+* the transient fallback can stop before the loop has settled, with OUT still apart from VG across the
+* closed swap gate, which carries no current at a true operating point
+let out_vg_uv = 1e6*(v(out) - v(vg))
+echo "out - vg (uV): $&out_vg_uv"
+if abs(out_vg_uv) > 10
+  echo "error: the operating point has not settled, OUT is not at VG"
   quit 1
 end
 
