@@ -711,6 +711,18 @@ Second-stage current against the decision
    decision takes 12.05 us. Neither was run through the schematic rows, so the second stage is unchanged, and
    the whole switch still simulates the op-amp's schematic.
 
+Whole switch on the extracted op-amp
+   Three recorded attempts of this drawing have not brought the extracted op-amp's search decision within
+   8 us, so the whole switch still simulates the op-amp's schematic. The first floorplan, with the
+   cascode and plate switches below the channels, put 145 fF of wiring on OUT and gave no output crossing
+   within 20 us. The second, with the second stage beside the output pfets, decided in 9.08 to 12.18 us on
+   the nominal sample. The third, the same floorplan with a third tail unit and a 1.5-unit second stage,
+   decided in 9.37, 10.18 and 8.76 us at tt, ss_cold and ff_hot, which is the best figure (each above, see
+   *Decision of the extracted op-amp* and *Floorplan for the search decision*). The remaining cause is the
+   wiring of about 1.1 pF on each first-stage group inside the input array of 850 fingers a side, which a
+   placement of this array can't lower to the 0.2 pF that the decision allows, so the item waits for a
+   first stage that is rebuilt and drawn again.
+
 Stale products
    A Tcl error in the drawing script left the previous layout in place, and the checks passed on it.
    ``make layout`` deletes its products before drawing.
@@ -750,6 +762,18 @@ Cost of the trim testbench
    transient starts from the settled full-scale operating point, so a run takes 13 to 20 CPU-seconds
    against 50 to 74 with the same figures.
 
+Equations of the op-amp's fingers
+   Each trim half was drawn in the schematic as its fingers, 258 pfet instances an op-amp, and the
+   first-stage loads and the drive as 94 more nfets, so the op-amp carried about three times the devices
+   that its groups need. Each group of parallel fingers is now one device
+   with m and mult equal to its finger count, as the base already was. The kit scales a device's mismatch
+   by the square root of its area times mult, so a group still draws one value at its own area, and the
+   extracted netlist merges the drawn fingers the same way. Without mismatch every figure is the same to
+   four or five digits. At tt, in ``signoff sim`` runs of one bench at a time on the schematic, the nominal
+   trim testbench took 19.6 CPU-seconds against 59.5, the nominal calibration testbench 7.0 against 13.2,
+   the switch testbench with a 1 us ramp 209 against 315, and the loop testbench 80 against 320. The mismatch
+   samples draw new values, so the mismatch rows move within their spread.
+
 Operating point of the loop testbench
    sign-off notes that the loop testbench's operating point comes from ngspice's transient fallback. The
    bench now checks the core drop against the switch's (54.4 mV at 27 C, PTAT), VR - VBE and POR_N before
@@ -757,6 +781,18 @@ Operating point of the loop testbench
    VR 1.1 mV off VBE. At code 129, where the search leaves it at every corner without mismatch, the point
    equals the switch's to the printed digits at tt and ss_cold. At ff_hot it equals the switch's HOT-high
    hold (69.62 mV, VR 2.66 mV off VBE), because the comparator's output is high in this bench.
+
+Loop margin read around an unsettled point
+   At tt the loop testbench's operating point, from ngspice's transient fallback, had stopped before the
+   loop settled: OUT sat 78 uV from VG across the closed swap gate, which carries no current at a true
+   operating point, and the first stage stood 0.6 mV off balance where the settled point has 2.2 mV. The
+   AC around that point gave 72.6 degrees of phase margin. A transient operating point of 300 us, and the
+   default fallback once the op-amp's fingers were merged, both reach the settled point, where the margin is
+   61.1 degrees at tt, with 66.9 at ss_cold and 79.6 at ff_hot unchanged. The testbench now fails when OUT is
+   more than 10 uV from VG. It also biases its op-amp at code 1, within two steps of the codes 1, 0 and 3
+   that the switch's search leaves at tt, ss_cold and ff_hot without mismatch, because the earlier code
+   129 held VR 0.28 mV off VBE at tt. The figures come from ``signoff sim`` of the loop testbench at each
+   corner on the schematic.
 
 Crossings
    ``make crossings`` ran loop, opamp_trim and thdac once at eight crossings on 2026-12-24, from the tree of
