@@ -362,6 +362,16 @@ Operating points of the trim testbench with a core branch
    against 88 s with the same figures (untrimmed offset 0.6628 mV, decision 5.75 us). The stack itself is
    kept, because a single W=1 L=4 reference moves that sample's untrimmed offset by 1.5 mV.
 
+Residual over mismatch with merged fingers
+   Once each trim half, load and drive group is one device (see *Equations of the op-amp's fingers*), the
+   mismatch samples draw new values, and every one of the 48 residuals of the calibration testbench lies
+   within 0.15 mV: from -0.015 to 0.079 mV at tt, -0.085 to 0.098 mV at ss_cold and -0.134 to 0.074 mV at
+   ff_hot (``signoff sim signoff/lysen_trip.toml opamp_cal --corner C -j 2``, schematic). The carry gaps
+   behind the earlier misses are still there, with trim_step_error up to 5.0, 7.4 and 4.2 steps (3 sigma)
+   in the same draws, so a sample whose offset falls in a gap can still keep more than half a step. The
+   row is met in these draws and no longer in the pending list, and the carry gaps stay with
+   trim_step_error.
+
 Threshold DAC and ladder
 ------------------------
 
