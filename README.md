@@ -149,8 +149,8 @@ whole switch up on a supply ramp at 27 C and 1.8 V, calibrates it, trims PT at 2
 finds both trip points of the 125 C and -40 C codes from each alarm state at the corner's supply, and the
 rising trip of the 125 C code at 1.7 and 1.9 V. With TEMP set, the switch is powered up and calibrated
 again at TEMP with PT held before the trips are found. It is the trip bench of the sign-off configuration
-and took 11.5 minutes of wall time and 13 CPU-minutes at tt on three workers in a `signoff sim` run of the
-trip bench while other benches shared the machine.
+and took 7.0 minutes of wall time and 9.9 CPU-minutes at tt on three workers in a `signoff sim` run of the
+trip bench while other runs shared the machine, 5.2 CPU-minutes of it in 38 trials and most of the rest in the power-up.
 `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and both residual
 offsets. `make layout` draws the op-amp and the swap, extracts them with capacitance only, and runs DRC in Magic
 and LVS in netgen against `circuits/opamp.spice` and `circuits/swap.spice`. Both are signed off in
