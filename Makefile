@@ -2,13 +2,18 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 PYTHON ?= python3
+SWITCH_RUN ?= build/signoff/lysen_trip
+OPAMP_RUN ?= build/signoff/opamp
+COMMIT ?=
+DATE ?=
+SIM ?=
 
 RTL = rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table crossings test pytest signoff layout layout_views layout_png clean
+.PHONY: all rtl sim cal table crossings test pytest signoff layout layout_views layout_png datasheet clean
 
 all: rtl
 
@@ -66,6 +71,11 @@ layout: layout_views
 # the picture in doc/ is a copy of this one
 layout_png: layout
 	$(PYTHON) layout/png.py $(LAYOUT)/opamp.gds $(LAYOUT)/opamp_layout.png
+
+# the sheet names the runs' commit: HEAD unless COMMIT is given, checked against each report's inputs
+datasheet:
+	$(PYTHON) doc/datasheet.py --switch-run $(SWITCH_RUN) --opamp-run $(OPAMP_RUN) \
+		$(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE)) $(if $(SIM),--sim)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
