@@ -52,6 +52,104 @@ def switch_trace(name, ramp_us, vdd, rdy_at_us, shift=0.0, tau=2e-6, hot_delay=0
     write_table(name, names, rows)
 
 
+SHEET_LIMITS = """kind = "models"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "trip_125"
+about = "trip error at the 125 C code"
+figure = "trip.error_125_c"
+min = -2
+max = 2
+unit = "C"
+
+[[spec]]
+name = "residual_offset_mismatch"
+about = "residual offset of an op-amp after calibration, over the mismatch run"
+figure = "opamp_cal.residual_offset_mv"
+min = -0.15
+max = 0.15
+unit = "mV"
+samples = 16
+
+[[spec]]
+name = "untrimmed_offset"
+about = "op-amp offset before calibration, search state, 3 sigma over the mismatch run"
+figure = "opamp_trim.untrimmed_offset_mv"
+min = -3
+max = 3
+unit = "mV"
+samples = 16
+statistic = "3sigma"
+
+[[spec]]
+name = "trip_error_model"
+about = "trip error over the mismatch population, codes 0 to 125 C, 3 sigma bounds"
+figure = "model.trip_error_c"
+min = -1.5
+max = 1.5
+unit = "C"
+"""
+
+
+def sheet_run():
+    """A small sign-off run of the switch, as signoff lays out its tables and report, and a model bench's files."""
+    folder = HERE / "datasheet"
+    (folder / "run" / "spec" / "model" / "tt").mkdir(parents=True, exist_ok=True)
+    (folder / "limits.toml").write_text(f"# {NOTE}\n" + SHEET_LIMITS)
+    (folder / "config.toml").write_text(f'# {NOTE}\ninclude = "tests/cases/datasheet/limits.toml"\n\n'
+                                        '[library]\ncells = ["opamp"]\nschematic = "circuits/{cell}.spice"\n')
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---" * 8 + "|",
+             "| trip error at the 125 C code | at least -2, at most 2 | -1.2324 | C | ff_hot | -1.2324 | -0.6317 "
+             "| met on the schematic |",
+             "| residual offset of an op-amp after calibration, over the mismatch run | at least -0.15, at most 0.15 "
+             "| -0.29334 | mV | tt sample 2 | -0.29334 | 0.1 | missed on the schematic |",
+             "| op-amp offset before calibration, search state, 3 sigma over the mismatch run | at least -3, at most 3 "
+             "| 3.3371 | mV | ss_cold, 3sigma of 16 samples | -3.225 | 3.3371 | missed on the schematic |",
+             "| trip error over the mismatch population, codes 0 to 125 C, 3 sigma bounds | at least -1.5, at most 1.5 "
+             "|  | C |  |  |  | not measured |"]
+    (folder / "run" / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    values = ["row,where,value,unit,netlist",
+              "trip_125,tt,-0.7218,C,schematic", "trip_125,ss_cold,-0.6317,C,schematic",
+              "trip_125,ff_hot,-1.2324,C,schematic",
+              "residual_offset_mismatch,tt sample 1,0.1,mV,schematic",
+              "residual_offset_mismatch,tt sample 2,-0.29334,mV,schematic",
+              "residual_offset_mismatch,ss_cold sample 1,0.04,mV,schematic",
+              "untrimmed_offset,\"tt, 3sigma of 16 samples\",-2.987,mV,schematic",
+              "untrimmed_offset,\"tt, 3sigma of 16 samples\",2.949,mV,schematic",
+              "untrimmed_offset,\"ss_cold, 3sigma of 16 samples\",-3.225,mV,schematic",
+              "untrimmed_offset,\"ss_cold, 3sigma of 16 samples\",3.3371,mV,schematic"]
+    (folder / "run" / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    report = {"note": NOTE, "name": "case", "verdict": "OPEN", "not_run": [], "figures": {}, "inputs": {},
+              "checks": {"spec": {"status": "open", "items": [
+                  {"name": "trip_125", "status": "pass", "text": "-1.2324 C"},
+                  {"name": "trip_error_model", "status": "fail", "text": "there is no [[bench]] named model yet",
+                   "pending": "the error model is not built yet"}], "notes": []}}}
+    (folder / "run" / "report.json").write_text(json.dumps(report, indent=1) + "\n")
+
+    # codes with table temperatures from -50 to 135 C, and bounds that are widest at known codes
+    codes = list(range(0, 10))
+    table_c = [-50.0 + 20.0 * code for code in codes]
+    lines = ["code,table_c,before_low_c,before_high_c,after_low_c,after_high_c"]
+    for code, temperature in zip(codes, table_c):
+        before = 6.0 + 0.5 * code
+        after = 1.0 if temperature < 0 else 0.6 + 0.01 * code
+        lines.append(f"{code},{temperature:g},{-before:g},{before - 1:g},{-after:g},{after + 0.1:g}")
+    (folder / "run" / "spec" / "model" / "tt" / "trip_error.csv").write_text("\n".join(lines) + "\n")
+    parts = ["code," + ",".join(f"part{index}" for index in range(1, 8))]
+    parts += [f"{code}," + ",".join(f"{0.01 * index * (code - 4):g}" for index in range(1, 8)) for code in codes]
+    (folder / "run" / "spec" / "model" / "tt" / "parts.csv").write_text("\n".join(parts) + "\n")
+    (folder / "run" / "spec" / "model" / "tt" / "run.log").write_text(
+        "model at tt\ntrip_error_c = -0.69\ntrip_error_c = 0.71\nbias_input   =  3.0e-05 from=  2.0e-04\n"
+        "trip_noise_c_rms = 0.012\n")
+
+
 def main():
     write_table("sweep_known.dat", ["temp-sweep", "v(hot)"], sweep(120, 130, 1001, 125.37))
     write_table("sweep_up.dat", ["temp-sweep", "v(hot)"], sweep(117, 133, 1601, 125.6))
@@ -68,6 +166,7 @@ def main():
     switch_trace("switch_ss_cold.dat", 1, 1.7, 300)
     switch_trace("switch_no_rdy.dat", 1, 1.7, None)
     switch_trace("switch_core_shift.dat", 1, 1.8, 300, shift=0.04, hot_delay=1e-6)
+    sheet_run()
 
 
 if __name__ == "__main__":

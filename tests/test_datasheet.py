@@ -1,0 +1,167 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import datasheet  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+CONFIG = CASE / "config.toml"
+
+
+def case_run(folder=CASE / "run", sim=False):
+    _, checks, verdict = datasheet.read_report(folder, "case") if not sim else (None, {}, "")
+    run = datasheet.Run("case", folder, CONFIG, sim, "abc1234", "2026-12-24", verdict)
+    run.rows = datasheet.load_rows(folder, CONFIG, checks, sim)
+    return run
+
+
+def copy_run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE / "run", folder)
+    return folder
+
+
+def test_known_row_line():
+    text = datasheet.rows_table(case_run())
+    assert ("   * - trip_125\n     - at least -2, at most 2 C\n     - -0.7218\n     - -0.6317\n     - -1.232\n"
+            "     - schematic\n     - met on the schematic\n") in text
+
+
+def test_three_sigma_bounds_and_samples():
+    rows = case_run().rows
+    assert datasheet.results_table.spread_text(rows["untrimmed_offset"].spread["ss_cold"]) == "-3.225 to 3.337"
+    assert rows["residual_offset_mismatch"].spread["tt"] == [0.1, -0.29334]
+    assert rows["residual_offset_mismatch"].spread["ff_hot"] == []
+
+
+def test_unmeasured_row_keeps_the_runs_reason():
+    row = case_run().rows["trip_error_model"]
+    assert not row.measured
+    assert row.source == "model"
+    assert datasheet.not_measured(row) == "not measured (the error model is not built yet)"
+
+
+def test_row_missing_from_the_table_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    table = folder / "spec" / "table.md"
+    table.write_text("".join(line + "\n" for line in table.read_text().splitlines() if "125 C code" not in line))
+    with pytest.raises(datasheet.SheetError, match="no line for the row trip_125"):
+        case_run(folder)
+    assert case_run(folder, sim=True).rows["trip_125"].status == "not run"
+
+
+@pytest.mark.parametrize("name", ["table.md", "values.csv"])
+def test_missing_table_fails(tmp_path, name):
+    folder = copy_run(tmp_path)
+    (folder / "spec" / name).unlink()
+    with pytest.raises(datasheet.SheetError, match="missing from the run"):
+        case_run(folder)
+
+
+def test_missing_report_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    (folder / "report.json").unlink()
+    with pytest.raises(datasheet.SheetError, match="no report"):
+        case_run(folder)
+
+
+def test_report_of_another_configuration_fails():
+    with pytest.raises(datasheet.SheetError, match="not of lysen_trip"):
+        datasheet.read_report(CASE / "run", "lysen_trip")
+
+
+@pytest.mark.parametrize("garble", [
+    ("| C | ff_hot |", "| C |"),
+    ("trip error at the 125 C code |", "trip error at the 125 C code, garbled |"),
+])
+def test_garbled_table_fails(tmp_path, garble):
+    folder = copy_run(tmp_path)
+    table = folder / "spec" / "table.md"
+    table.write_text(table.read_text().replace(*garble, 1))
+    with pytest.raises(datasheet.SheetError):
+        case_run(folder)
+
+
+@pytest.mark.parametrize("garble", [("-0.6317", "-0,6317"), ("ss_cold,", "slow,"), ("netlist", "netlists")])
+def test_garbled_values_fail(tmp_path, garble):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(*garble, 1))
+    with pytest.raises(datasheet.SheetError):
+        case_run(folder)
+
+
+def test_values_of_an_unmeasured_row_fail(tmp_path):
+    folder = copy_run(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "trip_error_model,tt,0.7,C,configured\n")
+    with pytest.raises(datasheet.SheetError, match="not measured in table.md and has values"):
+        case_run(folder)
+
+
+def test_trip_error_bounds():
+    table = datasheet.read_trip_error(CASE / "run" / "spec" / "model" / "tt" / "trip_error.csv")
+    inside = datasheet.error_bounds(table, 0.0, 125.0)
+    assert inside["before"] == pytest.approx((-10.0, 9.0))
+    assert inside["after"] == pytest.approx((-0.68, 0.78))
+    below = datasheet.error_bounds(table, -numpy.inf, 0.0)
+    assert below["before"] == pytest.approx((-7.0, 6.0))
+    assert below["after"] == pytest.approx((-1.0, 1.1))
+
+
+def test_parts_take_the_first_five():
+    folder = CASE / "run" / "spec" / "model" / "tt"
+    table = datasheet.read_trip_error(folder / "trip_error.csv")
+    parts = datasheet.read_parts(folder / "parts.csv", table["code"])
+    assert list(parts) == ["part1", "part2", "part3", "part4", "part5"]
+    assert parts["part2"][0] == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("garble", [("before_high_c", "before_top_c"), ("\n3,", "\n3,x"), (",-7,", ",nan,")])
+def test_garbled_trip_error_fails(tmp_path, garble):
+    path = tmp_path / "trip_error.csv"
+    text = (CASE / "run" / "spec" / "model" / "tt" / "trip_error.csv").read_text()
+    assert garble[0] in text
+    path.write_text(text.replace(*garble, 1))
+    with pytest.raises(datasheet.SheetError):
+        datasheet.read_trip_error(path)
+
+
+def test_parts_on_other_codes_fail(tmp_path):
+    path = tmp_path / "parts.csv"
+    path.write_text("code,part1\n0,0.1\n1,0.2\n")
+    with pytest.raises(datasheet.SheetError, match="codes"):
+        datasheet.read_parts(path, numpy.arange(10.0))
+
+
+def test_printed_figures():
+    figures = datasheet.printed(CASE / "run" / "spec" / "model" / "tt")
+    assert figures["trip_error_c"] == [-0.69, 0.71]
+    assert figures["trip_noise_c_rms"] == [0.012]
+    assert "bias_input" not in figures
+    with pytest.raises(datasheet.SheetError, match="printed no trip_error_27_c"):
+        datasheet.printed_one(figures, "trip_error_27_c", Path("model"))
+    with pytest.raises(datasheet.SheetError, match="no run log"):
+        datasheet.printed(CASE / "run")
+
+
+def test_trials_keep_the_code_and_supply(tmp_path):
+    path = tmp_path / "trials.csv"
+    path.write_text("code,pt,vdd,seat,temperature_c,length_us,hot,toggled,reading_mv,drift_uv,cpu_s\n"
+                    "400,35,1.8,1,125.0,60,0,0,-0.05,1.0,20.0\n"
+                    "400,35,1.8,0,122.0,60,0,0,-9.1,1.0,20.0\n"
+                    "400,35,1.8,0,126.5,20,1,1,4.8,30.0,8.0\n"
+                    "400,35,1.7,0,122.0,60,0,0,-9.0,1.0,20.0\n")
+    trials = datasheet.read_trials(path, 400, 1.8)
+    assert list(trials["temperature_c"]) == [122.0, 126.5]
+    assert list(trials["hot"]) == [0, 1]
+    with pytest.raises(datasheet.SheetError, match="no trial at code 401"):
+        datasheet.read_trials(path, 401, 1.8)
+
+
+def test_signed_trim_code():
+    assert list(datasheet.signed(numpy.array([0, 5, 128, 133, 255]))) == [0, 5, 0, -5, -127]
