@@ -133,7 +133,7 @@ at tt and is written by `make table` from block simulations.
 | `layout/` | the op-amp's and the swap's layouts as Magic Tcl scripts from the PDK's device generators, their checks and the op-amp's picture |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the switch (`lysen_trip.toml`) and of the drawn op-amp and swap (`opamp.toml`), the locked limits and the pending list |
-| `doc/` | design review, design notes, the picture of the op-amp's layout, and the scripts that lay out the README's results (`results_table.py`) and the time of each bench (`bench_times.py`) from a sign-off run |
+| `doc/` | design review, design notes, the picture of the op-amp's layout, the datasheet (`datasheet.rst` and its plots, written by `datasheet.py`), and the scripts that lay out the README's results (`results_table.py`) and the time of each bench (`bench_times.py`) from a sign-off run |
 
 ## Set-up and use
 
@@ -156,7 +156,12 @@ offsets. `make layout` draws the op-amp and the swap, extracts them with capacit
 and LVS in netgen against `circuits/opamp.spice` and `circuits/swap.spice`. Both are signed off in
 `signoff/opamp.toml`, which also simulates opamp_cal on their extracted netlists. The whole switch still
 simulates their schematics. `make crossings` runs the shortest benches at the crossings of the specification's ranges,
-once and outside CI (see the design notes). The test command, which CI runs, is
+once and outside CI (see the design notes). `make datasheet` writes `doc/datasheet.rst` and its plots from
+the last sign-off runs in `build/signoff/lysen_trip` and `build/signoff/opamp` (SWITCH_RUN and OPAMP_RUN name
+other run folders). It names the runs' commit, HEAD unless COMMIT is given, after checking it against the inputs
+that each report lists, and the date of each report unless DATE is given. With SIM set it reads `signoff sim`
+folders, which have no report, takes COMMIT as given and marks the sheet as a draft. It stops without writing
+when a run, a file or a figure that it needs is missing. The test command, which CI runs, is
 
 ```
 make test
