@@ -272,8 +272,9 @@ def open_run(name, folder, sim, commit, date):
 
 
 def printed(folder):
-    """Every 'name = number' line that a bench run printed, from its run.log and its post script's post.log."""
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    """Every 'name = number' line that a bench run printed: its deck's run.log, its post script's post.log or its
+    command's command.log."""
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
         raise SheetError(f"{folder}: no run log")
     found = {}

@@ -145,7 +145,7 @@ def sheet_run():
     parts = ["code," + ",".join(f"part{index}" for index in range(1, 8))]
     parts += [f"{code}," + ",".join(f"{0.01 * index * (code - 4):g}" for index in range(1, 8)) for code in codes]
     (folder / "run" / "spec" / "model" / "tt" / "parts.csv").write_text("\n".join(parts) + "\n")
-    (folder / "run" / "spec" / "model" / "tt" / "run.log").write_text(
+    (folder / "run" / "spec" / "model" / "tt" / "command.log").write_text(
         "model at tt\ntrip_error_c = -0.69\ntrip_error_c = 0.71\nbias_input   =  3.0e-05 from=  2.0e-04\n"
         "trip_noise_c_rms = 0.012\n")
 
