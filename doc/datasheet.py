@@ -88,7 +88,7 @@ class Run:
         folder = self.folder / "spec" / bench
         if not folder.is_dir():
             raise SheetError(f"{folder}: no run folder of bench {bench}")
-        pattern = re.compile(rf"^{corner}(?:_{parameter}_({NUMBER}))?$" if parameter else rf"^{corner}$")
+        pattern = re.compile(rf"^{corner}(?:_{parameter}_({NUMBER}))?$" if parameter else rf"^{corner}()$")
         found = [(float(match[1] or 0.0), path) for path in folder.iterdir()
                  if path.is_dir() and (match := pattern.match(path.name))]
         if not found:
@@ -517,9 +517,19 @@ class Sheet:
         self.quotes = []
         self.figures = []
 
+    def points(self, bench, parameter=None):
+        """Run folder of a bench at each corner. Each corner is needed, except in signoff sim runs."""
+        found = {}
+        for corner in CORNERS:
+            try:
+                found[corner] = self.switch.point(bench, corner, parameter)
+            except SheetError:
+                if not self.switch.sim:
+                    raise
+        return found
+
     def model_section(self):
         row = self.switch.row("trip_error_model")
-        cold = self.switch.row("trip_error_model_cold")
         if not row.measured:
             self.quotes.append(f"Trip error over the mismatch population, after calibration with a power-up at 27 C "
                                f"and with one at any temperature from -40 to 125 C, and the error before calibration: "
@@ -527,38 +537,45 @@ class Sheet:
             self.quotes.append("Trip noise: not estimated, because the model bench was not run.")
             self.figures.append(("trip_error", f"Trip error against threshold code (model): {not_measured(row)}."))
             return
-        point = self.switch.point("model", "tt")
-        table = read_trip_error(point / "trip_error.csv")
-        parts = read_parts(point / "parts.csv", table["code"])
-        figures = printed(point)
-        bounds = error_bounds(table, 0.0, 125.0)
-        below = error_bounds(table, -numpy.inf, 0.0)
-        if "trip_error_27_c" in figures:
-            values = figures["trip_error_27_c"]
-            after_27 = f"within {min(values):.2f} to {max(values):.2f} C for codes 0 to 125 C with a power-up at 27 C"
+        points = self.points("model")
+        if "tt" not in points:
+            raise SheetError(f"{self.switch.folder}: the model bench has no run at tt")
+        tables = {corner: read_trip_error(point / "trip_error.csv") for corner, point in points.items()}
+        figures = {corner: printed(point) for corner, point in points.items()}
+        table = tables["tt"]
+        parts = read_parts(points["tt"] / "parts.csv", table["code"])
+
+        after = {}
+        for corner in points:
+            values = printed_one(figures[corner], "trip_error_c", points[corner])
+            cold = printed_one(figures[corner], "trip_error_cold_c", points[corner])
+            after[corner] = (f"{min(values):.2f} to {max(values):.2f} C for codes 0 to 125 C and "
+                             f"{min(cold):.2f} to {max(cold):.2f} C below at {corner}")
+        at_27 = {corner: figures[corner]["trip_error_27_c"] for corner in points if "trip_error_27_c" in figures[corner]}
+        if at_27:
+            words = "; ".join(f"{min(values):.2f} to {max(values):.2f} C at {corner}" for corner, values in at_27.items())
+            first = f"With a power-up at 27 C it lies from {words} for codes 0 to 125 C (trip_error_27_c)."
         else:
-            after_27 = "not printed separately for a power-up at 27 C"
-        any_temp = printed_one(figures, "trip_error_c", point)
+            first = ("The model bench prints no separate figure for a power-up at 27 C: its population draws the "
+                     "power-up temperature from -40 to 125 C.")
         self.quotes.append(
-            f"Trip error over the mismatch population after calibration (model, 3 sigma bounds at tt): "
-            f"{after_27}. With a power-up at any temperature from -40 to 125 C the model prints trip_error_c "
-            f"from {min(any_temp):.2f} to {max(any_temp):.2f} C for codes 0 to 125 C, and "
-            f"{cold.status if cold.measured else not_measured(cold)} for codes below 0 C "
-            f"({results_table.spread_text(cold.spread['tt'])} C at tt).")
-        self.quotes.append(
-            f"Trip error before calibration (model, 3 sigma bounds at tt, read from trip_error.csv): "
-            f"{bounds['before'][0]:.2f} to {bounds['before'][1]:.2f} C for codes 0 to 125 C and "
-            f"{below['before'][0]:.2f} to {below['before'][1]:.2f} C below 0 C.")
-        noise = {}
-        for corner in CORNERS:
-            values = printed(self.switch.point("model", corner)).get("trip_noise_c_rms")
-            if values:
-                noise[corner] = max(values)
+            f"Trip error over the mismatch population after calibration and the PTAT trim at 27 C (model, 3 sigma "
+            f"bounds). {first} With a power-up at any temperature from -40 to 125 C it lies from "
+            f"{'; '.join(after.values())} (trip_error_c and trip_error_cold_c).")
+        before = []
+        for corner, one in tables.items():
+            inside, below = error_bounds(one, 0.0, 125.0)["before"], error_bounds(one, -numpy.inf, 0.0)["before"]
+            before.append(f"{inside[0]:.2f} to {inside[1]:.2f} C for codes 0 to 125 C and {below[0]:.2f} to "
+                          f"{below[1]:.2f} C below at {corner}")
+        self.quotes.append(f"Trip error before calibration, with both op-amps untrimmed (model, 3 sigma bounds from "
+                           f"trip_error.csv): {'; '.join(before)}.")
+        noise = {corner: max(figures[corner]["trip_noise_c_rms"]) for corner in points
+                 if "trip_noise_c_rms" in figures[corner]}
         if noise:
             self.quotes.append(f"Trip noise: {listing(noise, 'C rms')}. This is an estimate from .noise, "
                                f"because ngspice has no periodic noise analysis.")
         else:
-            self.quotes.append("Trip noise: not estimated; the model bench printed no trip_noise_c_rms.")
+            self.quotes.append("Trip noise: not estimated, because the model bench printed no trip_noise_c_rms.")
         self.plots["trip_error"] = png(plot_trip_error(table, parts, "tt"), "trip error against threshold code")
         self.figures.append(("trip_error", f"Trip error against threshold code before and after calibration, "
                                            f"3 sigma bounds and the first {len(parts)} parts, from the model bench "
@@ -571,13 +588,7 @@ class Sheet:
             self.figures.append(("power_up", f"Power-up to RDY (schematic): {not_measured(function)}."))
             return
         settle, current = {}, {}
-        for corner in CORNERS:
-            try:
-                folder = self.switch.point("switch", corner, "ramp_us")
-            except SheetError:
-                if self.switch.sim:
-                    continue
-                raise
+        for corner, folder in self.points("switch", "ramp_us").items():
             figures = printed(folder)
             settle[corner] = max(printed_one(figures, "code_settle_us", folder))
             if corner in ("tt", "ff_hot"):

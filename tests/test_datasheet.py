@@ -165,3 +165,28 @@ def test_trials_keep_the_code_and_supply(tmp_path):
 
 def test_signed_trim_code():
     assert list(datasheet.signed(numpy.array([0, 5, 128, 133, 255]))) == [0, 5, 0, -5, -127]
+
+
+def test_model_quotes(tmp_path):
+    run = case_run()
+    run.sim = True
+    run.rows["trip_error_model"].status = "met"
+    sheet = datasheet.Sheet(run, run)
+    sheet.model_section()
+    assert sheet.quotes[0].endswith("With a power-up at any temperature from -40 to 125 C it lies from -0.69 to "
+                                    "0.71 C for codes 0 to 125 C and -1.02 to 1.04 C below at tt (trip_error_c "
+                                    "and trip_error_cold_c).")
+    assert "no separate figure for a power-up at 27 C" in sheet.quotes[0]
+    assert sheet.quotes[1].endswith("-10.00 to 9.00 C for codes 0 to 125 C and -7.00 to 6.00 C below at tt.")
+    assert sheet.quotes[2].startswith("Trip noise: 0.012 C rms at tt. This is an estimate from .noise")
+    assert "trip_error" in sheet.plots
+
+
+def test_model_without_its_files_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    (folder / "spec" / "model" / "tt" / "parts.csv").unlink()
+    run = case_run(folder)
+    run.sim = True
+    run.rows["trip_error_model"].status = "met"
+    with pytest.raises(datasheet.SheetError, match="parts.csv: missing from the run"):
+        datasheet.Sheet(run, run).model_section()
