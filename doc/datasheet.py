@@ -205,7 +205,8 @@ def load_rows(folder, config, checks, sim):
         if name not in table:
             if not sim:
                 raise SheetError(f"{spec / 'table.md'}: no line for the row {name} ({about})")
-            rows[name] = Row(name, about, bench, "", "not run", {}, planned_source(settings, kind, bench),
+            rows[name] = Row(name, about, bench, "", "not run", {corner: [] for corner in CORNERS},
+                             planned_source(settings, kind, bench),
                              "its bench was not run in these runs")
             continue
         entry = table[name]
@@ -405,7 +406,7 @@ def plot_trip_error(table, parts, corner):
     return figure
 
 
-def plot_hysteresis(trials, rise, fall, code):
+def plot_hysteresis(trials, rise, fall, code, source):
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
     for level, colour, words in ((0, "C0", "HOT low"), (1, "C3", "HOT high")):
         on = trials["hot"] == level
@@ -416,14 +417,14 @@ def plot_hysteresis(trials, rise, fall, code):
     axes.axvline(fall, color="C3", linestyle="--", linewidth=0.8, label=f"falling trip {fall:.2f} C")
     axes.set_xlabel("die temperature (C)")
     axes.set_ylabel("V(VPTAT) - V(VBE) (mV)")
-    axes.set_title(f"comparator input at code {code:.0f} on each alarm level, schematic at tt", fontsize=9)
+    axes.set_title(f"comparator input at code {code:.0f} on each alarm level, {source} at tt", fontsize=9)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
     return figure
 
 
-def plot_power_up(table, vdd):
+def plot_power_up(table, vdd, source):
     time = spicedata.column(table, "time") * 1e6
     core = (spicedata.column(table, "v(xdut.xafe.vr)") - spicedata.column(table, "v(xdut.xafe.xcore.e8)")) * 1e3
     figure, (top, middle, bottom) = pyplot.subplots(3, 1, sharex=True, figsize=(6.4, 5.0))
@@ -440,14 +441,14 @@ def plot_power_up(table, vdd):
     bottom.legend(fontsize=7, loc="lower right")
     for axes in (top, middle, bottom):
         axes.grid(linewidth=0.3)
-    top.set_title("power-up to RDY, schematic at tt", fontsize=9)
+    top.set_title(f"power-up to RDY, {source} at tt", fontsize=9)
     figure.tight_layout()
     return figure
 
 
-def plot_residual(samples, extracted):
+def plot_residual(samples, extracted, sources):
     figure, axes = pyplot.subplots(figsize=(6.4, 3.2))
-    labels = {"samples": "mismatch samples, schematic", "nominal": "nominal sample, extracted"}
+    labels = {"samples": f"mismatch samples, {sources[0]}", "nominal": f"nominal sample, {sources[1]}"}
     for index, corner in enumerate(CORNERS):
         values = samples.get(corner, [])
         if values:
@@ -464,6 +465,16 @@ def plot_residual(samples, extracted):
     axes.legend(fontsize=7)
     figure.tight_layout()
     return figure
+
+
+def ran_benches(run):
+    """Each bench of a run folder with the corners of its runs, for example 'trip at tt'."""
+    words = []
+    for bench in sorted(path for path in (run.folder / "spec").iterdir() if path.is_dir()):
+        names = [point.name for point in bench.iterdir() if point.is_dir()]
+        found = [corner for corner in CORNERS if any(name == corner or name.startswith(corner + "_") for name in names)]
+        words.append(f"{bench.name} at {', '.join(found) or 'no corner'}")
+    return ", ".join(words)
 
 
 def not_measured(row):
@@ -585,7 +596,7 @@ class Sheet:
         function = self.switch.row("function_tt")
         if not function.measured:
             self.quotes.append(f"Settling after a code change and supply current: {not_measured(function)}.")
-            self.figures.append(("power_up", f"Power-up to RDY (schematic): {not_measured(function)}."))
+            self.figures.append(("power_up", f"Power-up to RDY ({function.source}): {not_measured(function)}."))
             return
         settle, current = {}, {}
         for corner, folder in self.points("switch", "ramp_us").items():
@@ -594,12 +605,13 @@ class Sheet:
             if corner in ("tt", "ff_hot"):
                 current[corner] = max(printed_one(figures, "idd_ua", folder))
         self.quotes.append(f"Settling after a threshold code change, core within 1 % and HOT at its last edge "
-                           f"(switch bench code_settle_us, schematic, shortest ramp): {listing(settle, 'us')}.")
+                           f"(switch bench code_settle_us, {function.source}, shortest ramp): "
+                           f"{listing(settle, 'us')}.")
         supply = self.switch.row("supply_current")
-        tt = results_table.spread_text(supply.spread["tt"]) if supply.measured else not_measured(supply)
+        tt = f"{max(supply.spread['tt']):.3g} uA" if supply.measured and supply.spread["tt"] else not_measured(supply)
         extra = f" At ff_hot it is {current['ff_hot']:.3g} uA, for information." if "ff_hot" in current else ""
         self.quotes.append(f"Supply current after calibration at the largest DAC code (switch bench idd_ua, "
-                           f"schematic): {tt} uA at tt, 27 C, against the specification's 20 uA.{extra}")
+                           f"{function.source}): {tt} at tt and 27 C, against the specification's 20 uA.{extra}")
 
         folder = self.switch.point("switch", "tt", "ramp_us")
         try:
@@ -607,16 +619,16 @@ class Sheet:
         except spicedata.DataError as error:
             raise SheetError(str(error)) from None
         vdd = float(spicedata.column(table, "v(vdd)")[-1])
-        self.plots["power_up"] = png(plot_power_up(table, vdd), "power-up to RDY")
+        self.plots["power_up"] = png(plot_power_up(table, vdd, function.source), "power-up to RDY")
         self.figures.append(("power_up", f"Power-up to RDY at tt on a {folder.name.split('_')[-1]} us ramp "
                                          f"(run folder {folder.name}): VDD, RDY, the core drop V(R_bias) and both "
                                          f"trim codes as signed steps, from the switch bench of "
-                                         f"{self.switch.describe()} (schematic)."))
+                                         f"{self.switch.describe()} ({function.source})."))
 
     def trip_section(self):
         row = self.switch.row("hysteresis_125")
         if not row.measured:
-            self.figures.append(("hysteresis", f"Hysteresis loop at the 125 C code (schematic): {not_measured(row)}."))
+            self.figures.append(("hysteresis", f"Hysteresis loop at the 125 C code ({row.source}): {not_measured(row)}."))
             return
         from lysentrip import codetable
         folder = self.switch.point("trip", "tt")
@@ -634,28 +646,28 @@ class Sheet:
         fall = rise - hysteresis
         vdd = corner_vdd(self.switch.config, "tt")
         trials = read_trials(folder / "125" / "trials.csv", code, vdd)
-        self.plots["hysteresis"] = png(plot_hysteresis(trials, rise, fall, code), "hysteresis loop")
+        self.plots["hysteresis"] = png(plot_hysteresis(trials, rise, fall, code, row.source), "hysteresis loop")
         self.figures.append(("hysteresis", f"Hysteresis loop at the 125 C code ({code:.0f}) at tt: the comparator "
                                            f"input of every trial on each alarm level, with the rising and falling "
                                            f"trips ({hysteresis:.2f} C apart), from the trip bench of "
-                                           f"{self.switch.describe()} (schematic)."))
+                                           f"{self.switch.describe()} ({row.source})."))
 
     def residual_section(self):
         row = self.switch.row("residual_offset_mismatch")
         if not row.measured:
-            self.figures.append(("residual", f"Residual offsets over mismatch (schematic): {not_measured(row)}."))
+            self.figures.append(("residual", f"Residual offsets over mismatch ({row.source}): {not_measured(row)}."))
             return
         samples = {corner: values for corner, values in row.spread.items() if values}
         extracted = {}
         nominal = self.opamp.row("residual_offset")
         if nominal.measured:
             extracted = {corner: values[0] for corner, values in nominal.spread.items() if len(values) == 1}
-        self.plots["residual"] = png(plot_residual(samples, extracted), "residual offsets over mismatch")
+        self.plots["residual"] = png(plot_residual(samples, extracted, (row.source, nominal.source)), "residual offsets over mismatch")
         counts = ", ".join(f"{len(samples[corner])} at {corner}" for corner in CORNERS if corner in samples)
-        words = (f" and the nominal extracted op-amp from {self.opamp.describe()} (extracted)" if extracted
-                 else "; the extracted op-amp's row was not measured")
+        words = (f" and the nominal sample of the drawn op-amp from {self.opamp.describe()} ({nominal.source})" if extracted
+                 else f"; the drawn op-amp's row was {not_measured(nominal)}")
         self.figures.append(("residual", f"Residual offset after calibration over the mismatch samples of opamp_cal "
-                                         f"({counts}) from {self.switch.describe()} (schematic){words}, "
+                                         f"({counts}) from {self.switch.describe()} ({row.source}){words}, "
                                          f"with the specification's limit of ±{RESIDUAL_LIMIT_MV} mV."))
 
     def text(self):
@@ -666,9 +678,11 @@ class Sheet:
         lines = [f".. generated by {GENERATOR} from the runs that it names; edit the script, not this file", "",
                  "lysen-trip datasheet", "====================", ""]
         if draft:
+            made = "; ".join(f"{run.config.relative_to(ROOT)}: {ran_benches(run)}" for run in (self.switch, self.opamp)
+                             if run.sim)
             lines += [".. note::", "",
-                      "   This is a draft made from signoff sim runs, not from a sign-off run, and it holds only "
-                      "the benches and corners that those runs made.", ""]
+                      f"   This is a draft made from signoff sim runs, not from a sign-off run, and it holds only "
+                      f"the benches and corners that those runs made ({made}).", ""]
         lines += [
             "lysen-trip is a programmable over- and under-temperature switch for SKY130, designed at transistor "
             "level. It compares the V_BE of a substrate PNP with a programmable PTAT voltage and raises the "

@@ -51,7 +51,10 @@ def test_row_missing_from_the_table_fails(tmp_path):
     table.write_text("".join(line + "\n" for line in table.read_text().splitlines() if "125 C code" not in line))
     with pytest.raises(datasheet.SheetError, match="no line for the row trip_125"):
         case_run(folder)
-    assert case_run(folder, sim=True).rows["trip_125"].status == "not run"
+    run = case_run(folder, sim=True)
+    assert run.rows["trip_125"].status == "not run"
+    assert ("   * - trip_125\n     -  \n     -  \n     -  \n     -  \n     - schematic\n"
+            "     - not run (its bench was not run in these runs)\n") in datasheet.rows_table(run)
 
 
 @pytest.mark.parametrize("name", ["table.md", "values.csv"])
@@ -190,3 +193,17 @@ def test_model_without_its_files_fails(tmp_path):
     run.rows["trip_error_model"].status = "met"
     with pytest.raises(datasheet.SheetError, match="parts.csv: missing from the run"):
         datasheet.Sheet(run, run).model_section()
+
+
+def test_benches_of_a_sim_run():
+    assert datasheet.ran_benches(case_run()) == "model at tt"
+
+
+def test_commit_is_checked_against_the_inputs():
+    path = "signoff/opamp.toml"
+    digest = datasheet.hashlib.sha256(datasheet.git("show", f"HEAD:{path}")).hexdigest()
+    datasheet.check_commit({"inputs": {path: digest, "build/layout/opamp.gds": "0" * 64}}, "HEAD")
+    with pytest.raises(datasheet.SheetError, match="differs from commit HEAD"):
+        datasheet.check_commit({"inputs": {path: "0" * 64}}, "HEAD")
+    with pytest.raises(datasheet.SheetError, match="lists no inputs"):
+        datasheet.check_commit({}, "HEAD")
