@@ -99,7 +99,8 @@ class Run:
 def read_report(folder, name):
     path = folder / "report.json"
     if not path.is_file():
-        raise SheetError(f"{path}: no report; {folder} holds no finished sign-off run (give --sim for signoff sim runs)")
+        raise SheetError(f"{path}: no report; {folder} holds no finished sign-off run "
+                         f"(give --sim, or SIM=1 with make, for signoff sim runs)")
     try:
         report = json.loads(path.read_text())
         checks = report["checks"]
@@ -242,10 +243,11 @@ def check_commit(report, commit):
     tracked = set(git("ls-tree", "-r", "--name-only", commit).decode().splitlines())
     inputs = report.get("inputs", {})
     if not inputs:
-        raise SheetError("the report lists no inputs, so its commit can't be checked; give --commit")
+        raise SheetError("the report lists no inputs, so its commit can't be checked")
     for path, digest in sorted(inputs.items()):
         if path in tracked and hashlib.sha256(git("show", f"{commit}:{path}")).hexdigest() != digest:
-            raise SheetError(f"the run's {path} differs from commit {commit}'s; give the run's commit with --commit")
+            raise SheetError(f"the run's {path} differs from commit {commit}'s; "
+                             f"give the run's commit with --commit (COMMIT with make)")
 
 
 def open_run(name, folder, sim, commit, date):
@@ -255,7 +257,8 @@ def open_run(name, folder, sim, commit, date):
         raise SheetError(f"{folder}: no run of {name}; run signoff run {CONFIGS[name]}, or name the run's folder")
     if sim:
         if not commit:
-            raise SheetError("signoff sim runs carry no record of their commit; give it with --commit")
+            raise SheetError("signoff sim runs carry no record of their commit; "
+                             "give it with --commit (COMMIT with make)")
         checks, verdict = {}, ""
         stamp = (folder / "spec" / "table.md").stat().st_mtime if (folder / "spec" / "table.md").is_file() else 0
     else:
@@ -389,19 +392,32 @@ def png(figure, title):
 
 
 def plot_trip_error(table, parts, corner):
-    figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
-    codes = table["code"]
-    axes.fill_between(codes, table["before_low_c"], table["before_high_c"], color="0.85", label="before calibration, 3 sigma")
-    axes.plot(codes, table["after_low_c"], color="C0", label="after calibration, 3 sigma")
-    axes.plot(codes, table["after_high_c"], color="C0")
-    for index, (name, error) in enumerate(parts.items()):
-        axes.plot(codes, error, linewidth=0.7, color=f"C{index + 1}",
-                  label=f"first {len(parts)} parts, after calibration" if index == 0 else None)
-    axes.set_xlabel("threshold code")
-    axes.set_ylabel("trip error (C)")
-    axes.set_title(f"trip error against threshold code, model at {corner}", fontsize=9)
-    axes.grid(linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    codes, temperatures = table["code"], table["table_c"]
+    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.0))
+    top.fill_between(codes, table["before_low_c"], table["before_high_c"], color="0.75")
+    top.set_ylabel("before (C)")
+    top.set_title(f"trip error against threshold code, 3 sigma bounds, model at {corner}", fontsize=9)
+    bottom.fill_between(codes, table["after_low_c"], table["after_high_c"], color="C0", alpha=0.3,
+                        label="3 sigma bounds")
+    for index, error in enumerate(parts.values()):
+        bottom.plot(codes, error, linewidth=0.7, color=f"C{index + 1}",
+                    label=f"first {len(parts)} parts" if index == 0 else None)
+    # the specification's bounds: 1.5 C for codes from 0 to 125 C, 2 C below, none above
+    limit = numpy.where(temperatures < 0, 2.0, numpy.where(temperatures <= 125, 1.5, numpy.nan))
+    for sign in (-1, 1):
+        bottom.plot(codes, sign * limit, color="0.3", linestyle="--", linewidth=0.8,
+                    label="specification" if sign > 0 else None)
+    bottom.set_ylabel("after (C)")
+    bottom.set_xlabel("threshold code")
+    bottom.legend(fontsize=7, loc="upper right")
+    order = numpy.argsort(temperatures)
+    to_temperature = lambda code: numpy.interp(code, codes, temperatures)
+    to_code = lambda temperature: numpy.interp(temperature, temperatures[order], codes[order])
+    upper = top.secondary_xaxis("top", functions=(to_temperature, to_code))
+    upper.set_xticks(numpy.arange(numpy.ceil(temperatures.min() / 20) * 20, temperatures.max() + 1e-9, 20))
+    upper.set_xlabel("table temperature (C)", fontsize=8)
+    for axes in (top, bottom):
+        axes.grid(linewidth=0.3)
     figure.tight_layout()
     return figure
 
@@ -562,9 +578,11 @@ class Sheet:
             cold = printed_one(figures[corner], "trip_error_cold_c", points[corner])
             after[corner] = (f"{min(values):.2f} to {max(values):.2f} C for codes 0 to 125 C and "
                              f"{min(cold):.2f} to {max(cold):.2f} C below at {corner}")
-        at_27 = {corner: figures[corner]["trip_error_27_c"] for corner in points if "trip_error_27_c" in figures[corner]}
+        at_27 = {corner: figures[corner]["trip_error_27_c"] for corner in points
+                 if "trip_error_27_c" in figures[corner]}
         if at_27:
-            words = "; ".join(f"{min(values):.2f} to {max(values):.2f} C at {corner}" for corner, values in at_27.items())
+            words = "; ".join(f"{min(values):.2f} to {max(values):.2f} C at {corner}"
+                              for corner, values in at_27.items())
             first = f"With a power-up at 27 C it lies from {words} for codes 0 to 125 C (trip_error_27_c)."
         else:
             first = ("The model bench prints no separate figure for a power-up at 27 C: its population draws the "
@@ -628,7 +646,8 @@ class Sheet:
     def trip_section(self):
         row = self.switch.row("hysteresis_125")
         if not row.measured:
-            self.figures.append(("hysteresis", f"Hysteresis loop at the 125 C code ({row.source}): {not_measured(row)}."))
+            self.figures.append(("hysteresis", f"Hysteresis loop at the 125 C code ({row.source}): "
+                                               f"{not_measured(row)}."))
             return
         from lysentrip import codetable
         folder = self.switch.point("trip", "tt")
@@ -662,10 +681,12 @@ class Sheet:
         nominal = self.opamp.row("residual_offset")
         if nominal.measured:
             extracted = {corner: values[0] for corner, values in nominal.spread.items() if len(values) == 1}
-        self.plots["residual"] = png(plot_residual(samples, extracted, (row.source, nominal.source)), "residual offsets over mismatch")
+        figure = plot_residual(samples, extracted, (row.source, nominal.source))
+        self.plots["residual"] = png(figure, "residual offsets over mismatch")
         counts = ", ".join(f"{len(samples[corner])} at {corner}" for corner in CORNERS if corner in samples)
-        words = (f" and the nominal sample of the drawn op-amp from {self.opamp.describe()} ({nominal.source})" if extracted
-                 else f"; the drawn op-amp's row was {not_measured(nominal)}")
+        words = f"; the drawn op-amp's row was {not_measured(nominal)}"
+        if extracted:
+            words = f" and the nominal sample of the drawn op-amp from {self.opamp.describe()} ({nominal.source})"
         self.figures.append(("residual", f"Residual offset after calibration over the mismatch samples of opamp_cal "
                                          f"({counts}) from {self.switch.describe()} ({row.source}){words}, "
                                          f"with the specification's limit of ±{RESIDUAL_LIMIT_MV} mV."))

@@ -109,10 +109,10 @@ def test_values_of_an_unmeasured_row_fail(tmp_path):
 def test_trip_error_bounds():
     table = datasheet.read_trip_error(CASE / "run" / "spec" / "model" / "tt" / "trip_error.csv")
     inside = datasheet.error_bounds(table, 0.0, 125.0)
-    assert inside["before"] == pytest.approx((-10.0, 9.0))
-    assert inside["after"] == pytest.approx((-0.68, 0.78))
+    assert inside["before"] == pytest.approx((-9.0, 8.0))
+    assert inside["after"] == pytest.approx((-0.66, 0.76))
     below = datasheet.error_bounds(table, -numpy.inf, 0.0)
-    assert below["before"] == pytest.approx((-7.0, 6.0))
+    assert below["before"] == pytest.approx((-10.5, 9.5))
     assert below["after"] == pytest.approx((-1.0, 1.1))
 
 
@@ -124,7 +124,7 @@ def test_parts_take_the_first_five():
     assert parts["part2"][0] == pytest.approx(-0.08)
 
 
-@pytest.mark.parametrize("garble", [("before_high_c", "before_top_c"), ("\n3,", "\n3,x"), (",-7,", ",nan,")])
+@pytest.mark.parametrize("garble", [("before_high_c", "before_top_c"), ("\n3,", "\n3,x"), (",-7.5,", ",nan,")])
 def test_garbled_trip_error_fails(tmp_path, garble):
     path = tmp_path / "trip_error.csv"
     text = (CASE / "run" / "spec" / "model" / "tt" / "trip_error.csv").read_text()
@@ -180,7 +180,7 @@ def test_model_quotes(tmp_path):
                                     "0.71 C for codes 0 to 125 C and -1.02 to 1.04 C below at tt (trip_error_c "
                                     "and trip_error_cold_c).")
     assert "no separate figure for a power-up at 27 C" in sheet.quotes[0]
-    assert sheet.quotes[1].endswith("-10.00 to 9.00 C for codes 0 to 125 C and -7.00 to 6.00 C below at tt.")
+    assert sheet.quotes[1].endswith("-9.00 to 8.00 C for codes 0 to 125 C and -10.50 to 9.50 C below at tt.")
     assert sheet.quotes[2].startswith("Trip noise: 0.012 C rms at tt. This is an estimate from .noise")
     assert "trip_error" in sheet.plots
 

@@ -133,9 +133,9 @@ def sheet_run():
                    "pending": "the error model is not built yet"}], "notes": []}}}
     (folder / "run" / "report.json").write_text(json.dumps(report, indent=1) + "\n")
 
-    # codes with table temperatures from -50 to 135 C, and bounds that are widest at known codes
+    # codes with table temperatures falling from 135 C, and bounds that are widest at known codes
     codes = list(range(0, 10))
-    table_c = [-50.0 + 20.0 * code for code in codes]
+    table_c = [135.0 - 20.0 * code for code in codes]
     lines = ["code,table_c,before_low_c,before_high_c,after_low_c,after_high_c"]
     for code, temperature in zip(codes, table_c):
         before = 6.0 + 0.5 * code
