@@ -244,6 +244,8 @@ def check_commit(report, commit):
     inputs = report.get("inputs", {})
     if not inputs:
         raise SheetError("the report lists no inputs, so its commit can't be checked")
+    if not tracked & set(inputs):
+        raise SheetError(f"no input of the run is a file of commit {commit}")
     for path, digest in sorted(inputs.items()):
         if path in tracked and hashlib.sha256(git("show", f"{commit}:{path}")).hexdigest() != digest:
             raise SheetError(f"the run's {path} differs from commit {commit}'s; "

@@ -205,5 +205,7 @@ def test_commit_is_checked_against_the_inputs():
     datasheet.check_commit({"inputs": {path: digest, "build/layout/opamp.gds": "0" * 64}}, "HEAD")
     with pytest.raises(datasheet.SheetError, match="differs from commit HEAD"):
         datasheet.check_commit({"inputs": {path: "0" * 64}}, "HEAD")
+    with pytest.raises(datasheet.SheetError, match="no input of the run is a file of commit HEAD"):
+        datasheet.check_commit({"inputs": {"build/layout/opamp.gds": "0" * 64}}, "HEAD")
     with pytest.raises(datasheet.SheetError, match="lists no inputs"):
         datasheet.check_commit({}, "HEAD")
