@@ -748,7 +748,8 @@ class Sheet:
             "plus or minus 3 sigma, and for the other rows the least and the greatest value printed at that "
             "corner. The column From says whether a figure comes from the model, the schematic or an extracted "
             "layout.", "",
-            "Other figures", "-------------", ""]
+            "Other figures", "-------------", "",
+            f"The figures below come from the benches of {self.switch.describe()}.", ""]
         lines += [f"- {quote}" for quote in self.quotes]
         lines += ["", "Plots", "-----", ""]
         for key, caption in self.figures:
