@@ -36,6 +36,7 @@ PLOTS = {"trip_error": "datasheet_trip_error.png", "hysteresis": "datasheet_hyst
          "power_up": "datasheet_power_up.png", "residual": "datasheet_residual.png"}
 TRIP_ERROR_COLUMNS = ["code", "table_c", "before_low_c", "before_high_c", "after_low_c", "after_high_c"]
 PARTS = 5
+PART_COLUMN = re.compile(r"^part_(\d+)_c$")
 RESIDUAL_LIMIT_MV = 0.15
 # benches whose figures come from no transistor netlist
 OWN_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
@@ -340,14 +341,14 @@ def read_trip_error(path):
 
 
 def read_parts(path, codes):
-    """After-calibration error of each part at every code: one column code, then one column a part."""
+    """After-calibration error of the first parts at every code, from the columns part_1_c, part_2_c and on."""
     table = read_csv(path, ["code"])
-    parts = [name for name in table if name != "code"]
-    if len(parts) < 1:
-        raise SheetError(f"{path}: no part columns")
+    numbered = sorted((int(match[1]), name) for name in table if (match := PART_COLUMN.match(name)))
+    if not numbered:
+        raise SheetError(f"{path}: no column part_1_c, part_2_c and on")
     if not numpy.array_equal(table["code"], codes):
         raise SheetError(f"{path}: its codes are not those of trip_error.csv")
-    return {name: table[name] for name in parts[:PARTS]}
+    return {f"part {number}": table[name] for number, name in numbered[:PARTS]}
 
 
 def error_bounds(table, low, high):

@@ -120,8 +120,8 @@ def test_parts_take_the_first_five():
     folder = CASE / "run" / "spec" / "model" / "tt"
     table = datasheet.read_trip_error(folder / "trip_error.csv")
     parts = datasheet.read_parts(folder / "parts.csv", table["code"])
-    assert list(parts) == ["part1", "part2", "part3", "part4", "part5"]
-    assert parts["part2"][0] == pytest.approx(-0.08)
+    assert list(parts) == ["part 1", "part 2", "part 3", "part 4", "part 5"]
+    assert parts["part 2"][0] == pytest.approx(-0.08)
 
 
 @pytest.mark.parametrize("garble", [("before_high_c", "before_top_c"), ("\n3,", "\n3,x"), (",-7.5,", ",nan,")])
@@ -136,9 +136,12 @@ def test_garbled_trip_error_fails(tmp_path, garble):
 
 def test_parts_on_other_codes_fail(tmp_path):
     path = tmp_path / "parts.csv"
-    path.write_text("code,part1\n0,0.1\n1,0.2\n")
+    path.write_text("code,part_1_c\n0,0.1\n1,0.2\n")
     with pytest.raises(datasheet.SheetError, match="codes"):
         datasheet.read_parts(path, numpy.arange(10.0))
+    path.write_text("code,table_c,part1\n0,135,0.1\n")
+    with pytest.raises(datasheet.SheetError, match="no column part_1_c"):
+        datasheet.read_parts(path, numpy.arange(1.0))
 
 
 def test_printed_figures():

@@ -142,8 +142,9 @@ def sheet_run():
         after = 1.0 if temperature < 0 else 0.6 + 0.01 * code
         lines.append(f"{code},{temperature:g},{-before:g},{before - 1:g},{-after:g},{after + 0.1:g}")
     (folder / "run" / "spec" / "model" / "tt" / "trip_error.csv").write_text("\n".join(lines) + "\n")
-    parts = ["code," + ",".join(f"part{index}" for index in range(1, 8))]
-    parts += [f"{code}," + ",".join(f"{0.01 * index * (code - 4):g}" for index in range(1, 8)) for code in codes]
+    parts = ["code,table_c," + ",".join(f"part_{index}_c" for index in range(1, 8))]
+    parts += [f"{code},{temperature:g}," + ",".join(f"{0.01 * index * (code - 4):g}" for index in range(1, 8))
+              for code, temperature in zip(codes, table_c)]
     (folder / "run" / "spec" / "model" / "tt" / "parts.csv").write_text("\n".join(parts) + "\n")
     (folder / "run" / "spec" / "model" / "tt" / "command.log").write_text(
         "model at tt\ntrip_error_c = -0.69\ntrip_error_c = 0.71\nbias_input   =  3.0e-05 from=  2.0e-04\n"
