@@ -497,7 +497,8 @@ def ran_benches(run):
 
 
 def not_measured(row):
-    return "not measured" + (f" ({row.reason})" if row.reason else "")
+    stretch = ", stretch row" if "(stretch)" in row.status else ""
+    return "not measured" + (f" ({row.reason})" if row.reason else "") + stretch
 
 
 def listing(values, unit, digits=3):

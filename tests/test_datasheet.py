@@ -43,6 +43,8 @@ def test_unmeasured_row_keeps_the_runs_reason():
     assert not row.measured
     assert row.source == "model"
     assert datasheet.not_measured(row) == "not measured (the error model is not built yet)"
+    row.status = "not measured (stretch)"
+    assert datasheet.not_measured(row) == "not measured (the error model is not built yet), stretch row"
 
 
 def test_row_missing_from_the_table_fails(tmp_path):
