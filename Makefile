@@ -8,7 +8,7 @@ VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table crossings test pytest signoff layout layout_views layout_png clean
+.PHONY: all rtl sim cal table crossings logic flow test pytest signoff layout layout_views layout_png clean
 
 all: rtl
 
@@ -29,6 +29,12 @@ table: $(VVP)
 
 crossings:
 	$(PYTHON) -m lysentrip.crossings
+
+logic:
+	benches/logic.sh
+
+flow:
+	flow/run.sh
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = build/layout
