@@ -813,3 +813,25 @@ Held-code figures for a statistic row
    can't run. The testbench prints the six values for reading and the largest, with its sign, as the row's
    figure. Each temperature is set with ``option temp`` before an analysis of its own, and the run stops if
    the emitter source's level does not match its temperature.
+
+Calibration logic
+-----------------
+
+Width warnings in Verilator
+   The search compares its 3-bit count with int constants (``SettleCycles - 1``), which Verilator reports
+   as WIDTHEXPAND and stops on by default. The constants fit in three bits, so the comparison is right. The
+   logic bench builds with that warning off, and the RTL is unchanged.
+
+A copy of the search for each release
+   The first reset test held one copy of the search for each of its 10,001 release times. Icarus took 136 s
+   to compile it and 33 s to run it. The test now releases one copy 10,001 times, each after three cycles of
+   POR_N low, and runs in 12 s. Only the first release starts from unknown flops, and every later one from
+   the state that POR_N has just reset.
+
+Placement density of the flow
+   In a core of 60 x 60 um the cells took about 54 % of the area, and global placement warned that a target
+   density of 0.5 was below that (GPL-0302). The core is now 70 x 70 um with the platform's density of 0.6.
+
+POR_N without a clock
+   OpenSTA's check_setup found POR_N with no input delay, because only a max delay of 5 ns bounded it. It
+   now has an input delay of 0 on CLK beside that max delay and its false hold path.

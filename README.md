@@ -29,8 +29,9 @@ greatest value that the benches printed at each corner, over every condition and
 on 3 sigma over 16 mismatch samples they are the bounds of the mean plus or minus 3 sigma, as sign-off
 computed them. Worst, Where and Sign-off are copied from sign-off's own table of that run
 (`doc/results_table.py` lays the two out). The switch's configuration ended SIGNOFF OPEN: every row that
-missed is listed in `signoff/pending`, and the rows of the model, the logic bench and the flow are not built
-yet. The drawn cells' configuration ended SIGNOFF PASS.
+missed is listed in `signoff/pending`, and the rows of the model, the logic bench and the flow were not built
+at that commit. The logic bench and the flow came later, and their figures are given under *Calibration
+logic*. The drawn cells' configuration ended SIGNOFF PASS.
 
 The switch (`signoff/lysen_trip.toml`), from the schematic:
 
@@ -107,6 +108,61 @@ against 8 us, extracted, from `signoff sim ... opamp_trim --samples 0` runs outs
 configuration with the op-amp's layout keys): each first-stage node still carries about 1.1 pF of wiring inside the input array (see the
 design notes, *Floorplan for the search decision*).
 
+## Calibration logic
+
+The search (`rtl/cal_fsm.sv`) is clocked by CLK and released from POR_N through two flops. The table gives
+its outputs after each rising edge of CLK, counted from the rise of POR_N. Edge 3 leaves reset, so the
+four settle cycles end at edge 7. Each decision reads CMP at the edge, 10 us after the trial code that it
+judges was set.
+
+| Edges | Step | SEAT | CAL | RDY | Codes |
+|---|---|---|---|---|---|
+| 1 to 7 | synchroniser, reset and settle | 0 | 1 | 0 | both zero |
+| 8 to 14 | search A, the sign at edge 8 and TRIMA[6:0] MSB first from edge 9 | 0 | 1 | 0 | TRIMA on trial |
+| 15 to 17 | swap, TRIMA final from edge 15 | 1 | 1 | 0 | TRIMB zero |
+| 18 to 24 | search B, in the same order | 1 | 1 | 0 | TRIMB on trial |
+| 25 and 26 | swap back, TRIMB final from edge 25 | 0 | 0 | 0 | both held |
+| 27 on | ready | 0 | 0 | 1 | both held, also with CLK stopped |
+
+A magnitude bit is kept while CMP keeps the polarity that chose the sign. The logic bench (`benches/logic.sh`,
+command bench logic) runs two testbenches. `benches/cal_fsm_bench.sv` runs in Verilator around a model of
+both op-amps, whose outputs are the sign of the offset less the trim's correction, with hysteresis, 8 us
+after a code change. The half-LSB unit of each model is balanced while its CMPM (CAL and the SEAT level that
+searches it) is high, and joins the side of TRIM[7] afterwards. At every edge the testbench checks the
+outputs against the table and the trial code against the previous decision, and at the end each code
+against its offset: exactly where no trial lies within the hysteresis, and otherwise by a residual within
+half a step plus half the hysteresis. Its 996 power-ups, drawn with fixed seeds, hold every code of either
+sign near its centre, offsets around each carry from 1 to 128 steps, offsets under one step of either sign,
+zero and beyond full scale, a POR_N pulse after every edge of the sequence, and CLK stopped high and low
+for 1 ms after RDY. It prints `failures` and the first 20 failed power-ups. `benches/cal_fsm_reset.sv`
+runs in Icarus from unknown flops and releases POR_N 10,001 times at 1 ns steps from 5 us before to 5 us
+after a rising edge of CLK. It counts every output bit that is x or z at any change and 1 ns after each CLK
+edge, prints `unknown_outputs`, and fails unless RDY comes on edge 27 (or 26 when the release meets the edge).
+
+The flow bench (`flow/run.sh`, command bench flow) runs the stock OpenROAD-flow-scripts in `$FLOW_HOME` on
+sky130hd, with `flow/config.mk` and `flow/constraint.sdc`, to `finish` and the flow's KLayout DRC, in
+`build/flow` or in the bench's run folder. The flow's `make lvs` fails as installed and is not run. The flow
+repairs at CORNERS slow (ss_100C_1v60) and fast (ff_n40C_1v95) with a hold margin of 0.1 ns, and the SDC
+sets early and late derates of 5%. CLK is constrained at 10 ns rather than its 10 us, so that repair and
+slack work on the cells' own delays. OpenROAD then reads the final database with its extracted SPEF at both
+corners and prints the worst setup and hold slack, recovery and removal included, and the routing,
+antenna and DRC violations summed as `violations`.
+
+Figures of `signoff sim signoff/lysen_trip.toml logic` and `signoff sim signoff/lysen_trip.toml flow` on
+commit 74ed2cf:
+
+| Row | Figure | Limit | Value |
+|---|---|---|---|
+| logic_bench | failures | at most 0 | 0 |
+| logic_reset | unknown_outputs | at most 0 | 0 |
+| flow_setup_slack | setup_slack_ns | at least 0 ns | 4.104 ns at slow (4.978 at fast) |
+| flow_hold_slack | hold_slack_ns | at least 0 ns | 0.110 ns at fast (0.214 at slow), a removal check of the synchronised reset |
+| flow_violations | violations | at most 0 | 0 (routing 0, antenna 0, DRC 0) |
+
+The logic bench took 33 CPU-seconds (most of it the C++ build of the testbench) and the flow bench 1.7
+CPU-minutes on one core in those runs. The planted fault `tests/faults/trial_not_cleared.patch` keeps the
+trial code from the search of A into the search of B, and fails row logic_bench with 869 failures.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -127,7 +183,8 @@ at tt and is written by `make table` from block simulations.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block (ptat_core, opamp, swap, thdac, ladder, outbuf), the front end `lysen_trip_afe.spice` and the top `lysen_trip.spice` with the search in d_cosim |
 | `rtl/cal_fsm.sv` | the calibration search |
-| `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac |
+| `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac, and the logic bench (`logic.sh`) with its Verilator testbench `cal_fsm_bench.sv` and Icarus reset test `cal_fsm_reset.sv` |
+| `flow/` | the flow bench `run.sh`, the stock flow's `config.mk` and `constraint.sdc` for the search, and `report.tcl`, which reads slack and violations from the finished flow |
 | `lysentrip/trip.py` | the trip bench, a command bench of the sign-off configuration |
 | `lysentrip/` | trip measurement, production trim, code table generator, switch figures, crossings |
 | `layout/` | the op-amp's and the swap's layouts as Magic Tcl scripts from the PDK's device generators, their checks and the op-amp's picture |
@@ -156,7 +213,8 @@ offsets. `make layout` draws the op-amp and the swap, extracts them with capacit
 and LVS in netgen against `circuits/opamp.spice` and `circuits/swap.spice`. Both are signed off in
 `signoff/opamp.toml`, which also simulates opamp_cal on their extracted netlists. The whole switch still
 simulates their schematics. `make crossings` runs the shortest benches at the crossings of the specification's ranges,
-once and outside CI (see the design notes). The test command, which CI runs, is
+once and outside CI (see the design notes). `make logic` runs the logic bench in `build/logic` and `make flow`
+the flow bench in `build/flow` (see *Calibration logic*). The test command, which CI runs, is
 
 ```
 make test
@@ -167,9 +225,11 @@ which also compares the locked limits with their copies where the lock is presen
 
 ## Tools
 
-ngspice 45 with its shared library and XSPICE (d_cosim), Icarus Verilog, Magic and netgen, KLayout's
-Python module for the layout picture only, Python 3.11 with numpy, scipy, pytest and matplotlib, GNU make,
-the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
+ngspice 45 with its shared library and XSPICE (d_cosim), Icarus Verilog 13, Verilator 5.046 with g++,
+Yosys 0.69 with its built-in slang front end, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`,
+KLayout 0.30 for the flow's DRC and its Python module for the layout picture, Magic and netgen, Python 3.11
+with numpy, scipy, pytest and matplotlib, GNU make and GNU time, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command
 installed on the machine. signoff runs every bench of each configuration at the locked corners
 and judges each figure against the specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
