@@ -29,8 +29,10 @@ cut of the switch, and were worked through the same way.
      - high
      - plates parked on local replicas, POR_N latched and cleared only by a supply collapse, Schmitt input,
        two-flop release, four settle cycles
-     - switch ``por_edges`` (row por_edges) at every corner and both ramps; the logic reset test is not built yet
-     - met in the schematic: por_edges = 1 at every corner and both ramps; the logic reset test is not built yet
+     - switch ``por_edges`` (row por_edges) at every corner and both ramps; the logic reset test
+       ``unknown_outputs`` (row logic_reset) and the logic bench's POR_N pulse after every edge (row logic_bench)
+     - met in the schematic: por_edges = 1 at every corner and both ramps; met in the logic bench after the
+       sign-off run, unknown_outputs = 0 and failures = 0 (``signoff sim`` of the logic bench on 74ed2cf)
    * - DR3
      - the residual reaches about 0.25 mV at ff_hot with 80 dB of gain and late decisions
      - high
