@@ -25,8 +25,9 @@ run() {
 }
 
 # self-checking bench around the comparator model
-# the RTL compares 3-bit counters with int constants, which Verilator would stop on
-if ! verilator --binary --timing --no-sched-zero-delay -Wno-WIDTHEXPAND -j 2 --top-module cal_fsm_bench \
+# Verilator would stop on the RTL's 3-bit counters compared with int constants, and on the testbench's
+# delays taken from variables, which are never zero
+if ! verilator --binary --timing -Wno-WIDTHEXPAND -Wno-ZERODLY -j 2 --top-module cal_fsm_bench \
         -Mdir "$work/bench" rtl/cal_fsm.sv benches/cal_fsm_bench.sv > "$work/bench_build.log" 2>&1; then
     cat "$work/bench_build.log"
     echo "logic: the bench does not build" >&2
