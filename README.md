@@ -225,7 +225,7 @@ which also compares the locked limits with their copies where the lock is presen
 
 ## Tools
 
-ngspice 45 with its shared library and XSPICE (d_cosim), Icarus Verilog 13, Verilator 5.046 with g++,
+ngspice 45 with its shared library and XSPICE (d_cosim), Icarus Verilog 13, Verilator 5.046 (or Debian's 5.032, which CI installs) with g++,
 Yosys 0.69 with its built-in slang front end, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`,
 KLayout 0.30 for the flow's DRC and its Python module for the layout picture, Magic and netgen, Python 3.11
 with numpy, scipy, pytest and matplotlib, GNU make and GNU time, the sky130A PDK under `$PDK_ROOT`, and
