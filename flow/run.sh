@@ -17,6 +17,10 @@ rm -rf "$work"/{logs,objects,reports,results}
 # abc hangs in Yosys with a long TMPDIR
 export TMPDIR=/tmp
 export NUM_CORES=1
+
+# KLayout and OpenROAD keep their settings under HOME
+export HOME=$work/home
+mkdir -p "$HOME"
 flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work")
 if ! "${flow[@]}" finish drc > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log"
