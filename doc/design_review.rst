@@ -32,7 +32,7 @@ cut of the switch, and were worked through the same way.
      - switch ``por_edges`` (row por_edges) at every corner and both ramps; the logic reset test
        ``unknown_outputs`` (row logic_reset) and the logic bench's POR_N pulse after every edge (row logic_bench)
      - met in the schematic: por_edges = 1 at every corner and both ramps; met in the logic bench after the
-       sign-off run, unknown_outputs = 0 and failures = 0 (``signoff sim`` of the logic bench on 74ed2cf)
+       sign-off run, unknown_outputs = 0 and failures = 0 (``signoff sim`` of the logic bench on 3e63bc9)
    * - DR3
      - the residual reaches about 0.25 mV at ff_hot with 80 dB of gain and late decisions
      - high

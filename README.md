@@ -149,7 +149,7 @@ corners and prints the worst setup and hold slack, recovery and removal included
 antenna and DRC violations summed as `violations`.
 
 Figures of `signoff sim signoff/lysen_trip.toml logic` and `signoff sim signoff/lysen_trip.toml flow` on
-commit 74ed2cf:
+commit 3e63bc9:
 
 | Row | Figure | Limit | Value |
 |---|---|---|---|
@@ -159,7 +159,7 @@ commit 74ed2cf:
 | flow_hold_slack | hold_slack_ns | at least 0 ns | 0.110 ns at fast (0.214 at slow), a removal check of the synchronised reset |
 | flow_violations | violations | at most 0 | 0 (routing 0, antenna 0, DRC 0) |
 
-The logic bench took 33 CPU-seconds (most of it the C++ build of the testbench) and the flow bench 1.7
+The logic bench took 36 CPU-seconds (most of it the C++ build of the testbench) and the flow bench 1.7
 CPU-minutes on one core in those runs. The planted fault `tests/faults/trial_not_cleared.patch` keeps the
 trial code from the search of A into the search of B, and fails row logic_bench with 869 failures.
 
