@@ -565,7 +565,6 @@ class Sheet:
             self.quotes.append(f"Trip error over the mismatch population, after calibration with a power-up at 27 C "
                                f"and with one at any temperature from -40 to 125 C, and the error before calibration: "
                                f"{not_measured(row)}.")
-            self.quotes.append("Trip noise: not estimated, because the model bench was not run.")
             self.figures.append(("trip_error", f"Trip error against threshold code (model): {not_measured(row)}."))
             return
         points = self.points("model")
@@ -602,17 +601,23 @@ class Sheet:
                           f"{below[1]:.2f} C below at {corner}")
         self.quotes.append(f"Trip error before calibration, with both op-amps untrimmed (model, 3 sigma bounds from "
                            f"trip_error.csv): {'; '.join(before)}.")
-        noise = {corner: max(figures[corner]["trip_noise_c_rms"]) for corner in points
-                 if "trip_noise_c_rms" in figures[corner]}
-        if noise:
-            self.quotes.append(f"Trip noise: {listing(noise, 'C rms')}. This is an estimate from .noise, "
-                               f"because ngspice has no periodic noise analysis.")
-        else:
-            self.quotes.append("Trip noise: not estimated, because the model bench printed no trip_noise_c_rms.")
         self.plots["trip_error"] = png(plot_trip_error(table, parts, "tt"), "trip error against threshold code")
         self.figures.append(("trip_error", f"Trip error against threshold code before and after calibration, "
                                            f"3 sigma bounds and the first {len(parts)} parts, from the model bench "
                                            f"at tt of {self.switch.describe()} (model)."))
+
+    def noise_section(self):
+        noise = {}
+        for corner, folder in self.points("noise").items():
+            noise[corner] = max(printed_one(printed(folder), "trip_noise_c_rms", folder))
+        if not noise:
+            self.quotes.append("Trip noise: not estimated, because the noise bench was not run.")
+            return
+        self.quotes.append(f"Trip noise at the code nearest each corner's temperature: {listing(noise, 'C rms')} "
+                           f"(noise bench trip_noise_c_rms, schematic). This is an estimate from .noise, because "
+                           f"ngspice has no periodic noise analysis: the input-referred noise of the whole front "
+                           f"end at the comparator's input, held at its threshold, weighted by the comparator's "
+                           f"own open-loop response from 1 Hz, and divided by the sensitivity at the trip.")
 
     def switch_section(self):
         function = self.switch.row("function_tt")
@@ -768,6 +773,7 @@ class Sheet:
 def build(switch_run, opamp_run):
     sheet = Sheet(switch_run, opamp_run)
     sheet.model_section()
+    sheet.noise_section()
     sheet.switch_section()
     sheet.trip_section()
     sheet.residual_section()

@@ -149,7 +149,7 @@ def test_parts_on_other_codes_fail(tmp_path):
 def test_printed_figures():
     figures = datasheet.printed(CASE / "run" / "spec" / "model" / "tt")
     assert figures["trip_error_c"] == [-0.69, 0.71]
-    assert figures["trip_noise_c_rms"] == [0.012]
+    assert datasheet.printed(CASE / "run" / "spec" / "noise" / "tt")["trip_noise_c_rms"] == [0.012]
     assert "bias_input" not in figures
     with pytest.raises(datasheet.SheetError, match="printed no trip_error_27_c"):
         datasheet.printed_one(figures, "trip_error_27_c", Path("model"))
@@ -186,8 +186,11 @@ def test_model_quotes(tmp_path):
                                     "and trip_error_cold_c).")
     assert "no separate figure for a power-up at 27 C" in sheet.quotes[0]
     assert sheet.quotes[1].endswith("-9.00 to 8.00 C for codes 0 to 125 C and -10.50 to 9.50 C below at tt.")
-    assert sheet.quotes[2].startswith("Trip noise: 0.012 C rms at tt. This is an estimate from .noise")
     assert "trip_error" in sheet.plots
+    sheet.noise_section()
+    assert sheet.quotes[2].startswith("Trip noise at the code nearest each corner's temperature: 0.012 C rms at tt "
+                                      "(noise bench")
+    assert "estimate from .noise" in sheet.quotes[2]
 
 
 def test_model_without_its_files_fails(tmp_path):
@@ -201,7 +204,7 @@ def test_model_without_its_files_fails(tmp_path):
 
 
 def test_benches_of_a_sim_run():
-    assert datasheet.ran_benches(case_run()) == "model at tt"
+    assert datasheet.ran_benches(case_run()) == "model at tt, noise at tt"
 
 
 def test_commit_is_checked_against_the_inputs():

@@ -148,7 +148,10 @@ def sheet_run():
     (folder / "run" / "spec" / "model" / "tt" / "parts.csv").write_text("\n".join(parts) + "\n")
     (folder / "run" / "spec" / "model" / "tt" / "command.log").write_text(
         "model at tt\ntrip_error_c = -0.69\ntrip_error_c = 0.71\nbias_input   =  3.0e-05 from=  2.0e-04\n"
-        "trip_error_cold_c = -1.02\ntrip_error_cold_c = 1.04\ntrip_noise_c_rms = 0.012\n")
+        "trip_error_cold_c = -1.02\ntrip_error_cold_c = 1.04\n")
+    (folder / "run" / "spec" / "noise" / "tt").mkdir(parents=True, exist_ok=True)
+    (folder / "run" / "spec" / "noise" / "tt" / "run.log").write_text(
+        "comparator_gain_db = 107.77\ninput_noise_uv_rms = 90.9\ntrip_noise_c_rms = 0.012\n")
 
 
 def main():
