@@ -8,7 +8,7 @@ VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table crossings test pytest signoff layout layout_views layout_png clean
+.PHONY: all rtl sim cal table model crossings test pytest signoff layout layout_views layout_png clean
 
 all: rtl
 
@@ -26,6 +26,9 @@ cal: $(VVP)
 
 table: $(VVP)
 	$(PYTHON) -m lysentrip.codetable
+
+model: $(VVP)
+	$(PYTHON) -m lysentrip.model --corner $(CORNER)
 
 crossings:
 	$(PYTHON) -m lysentrip.crossings
