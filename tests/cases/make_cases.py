@@ -52,6 +52,45 @@ def switch_trace(name, ramp_us, vdd, rdy_at_us, shift=0.0, tau=2e-6, hot_delay=0
     write_table(name, names, rows)
 
 
+def core_sweep(name, balance_mv):
+    """The core against VG: R_bias drop 54.4 mV at VG = 0.48 V, falling by e for 200 mV, and V(VR) - V(VBE) equal
+    to that drop less balance_mv, so the balance lies at 0.48 V when balance_mv is 54.4. V_BE moves 0.4 V a volt
+    of V(VR) - V(VBE), plus a square term."""
+    rows = []
+    for index in range(41):
+        vg = 0.3 + 0.01 * index
+        core = 0.0544 * math.exp(-(vg - 0.48) / 0.2)
+        difference = core - balance_mv * 1e-3
+        vbe = 0.68 + 0.4 * difference + 5 * difference ** 2
+        rows.append((vg, vbe, vbe + difference, vbe + difference - core, 0.13 + 0.5 * (vg - 0.48)))
+    write_table(name, ["v-sweep", "v(vbe)", "v(vr)", "v(xcore.e8)", "v(vc)"], rows)
+
+
+def threshold_point(name, group_sign=1.0):
+    """thdac and ladder with R_g = 182.5 kOhm, 1 kOhm a tap step, I_TH = 1.3 uA and one unit = 0.1 uA."""
+    unit, ith, ifoot = 0.1e-6, 1.3e-6, 1e-11
+    v_ifoot = (ith + ifoot) * 182.5e3
+    values = {"v(die)": 27.0, "v(vg)": 0.48, "v(ith)": v_ifoot + ith * 15e3, "v(ifoot)": v_ifoot}
+    values.update({f"v(xladder.tap{tap})": v_ifoot + ith * tap * 1e3 for tap in range(1, 15)})
+    values.update({"current_ith": ith, "current_ifoot": ifoot})
+    groups = {f"th{bit}": 2 ** (bit - 4) * unit for bit in range(4, 9)}
+    groups.update({"hys": unit / 10}, **{f"pt{bit}": unit * 2 ** (bit - 5) for bit in range(6)})
+    values.update({f"dump_{key}": group_sign * value for key, value in groups.items()})
+    write_table(name, list(values), [list(values.values())])
+
+
+def opamp_log(name, miss=0.001, drop=None):
+    """Printed lines of the op-amp deck: untrimmed -0.1, -0.2 and -0.3 mV searched, 0.05 mV less held,
+    and codes +-127 at +-12.7 mV times 1, 1.1 and 1.2 about the untrimmed offset."""
+    lines = ["Note: a line that is not a figure"]
+    for index in range(3):
+        untrimmed, step = -0.1 * (index + 1), 0.1 * (1 + 0.1 * index)
+        figures = {"zero": untrimmed, "top": untrimmed + 127 * step, "bottom": untrimmed - 127 * step,
+                   "use": untrimmed + 0.05, "miss": miss}
+        lines += [f"{key}_{index} = {value:.6g}" for key, value in figures.items() if f"{key}_{index}" != drop]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
 def main():
     write_table("sweep_known.dat", ["temp-sweep", "v(hot)"], sweep(120, 130, 1001, 125.37))
     write_table("sweep_up.dat", ["temp-sweep", "v(hot)"], sweep(117, 133, 1601, 125.6))
@@ -68,6 +107,13 @@ def main():
     switch_trace("switch_ss_cold.dat", 1, 1.7, 300)
     switch_trace("switch_no_rdy.dat", 1, 1.7, None)
     switch_trace("switch_core_shift.dat", 1, 1.8, 300, shift=0.04, hot_delay=1e-6)
+    core_sweep("core_sweep.dat", 54.4)
+    core_sweep("core_no_balance.dat", 200.0)
+    threshold_point("threshold_point.dat")
+    threshold_point("threshold_reversed.dat", group_sign=-1.0)
+    opamp_log("opamp.log")
+    opamp_log("opamp_missing.log", drop="use_1")
+    opamp_log("opamp_servo_lost.log", miss=0.2)
 
 
 if __name__ == "__main__":
