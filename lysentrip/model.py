@@ -53,6 +53,8 @@ OPAMP_SAMPLES = 16
 PATH_SAMPLES = 12
 POWER_UP = (-40.0, 125.0)
 FIRST_PARTS = 5
+# parts of each budget line, which reads one code and needs only its sigma
+BUDGET_PARTS = 4000
 
 
 def lagrange(temperatures, at):
@@ -94,6 +96,14 @@ class Parameters:
 
     def nominal(self):
         return self.path[None], [self.opamp[None], self.opamp[None]]
+
+    def alone(self, path=True, opamps=True):
+        """A copy with the spread of the threshold path or of the op-amps taken out."""
+        copy = Parameters.__new__(Parameters)
+        copy.__dict__.update(self.__dict__)
+        copy.path_spread = self.path_spread * path
+        copy.opamp_spread = self.opamp_spread * opamps
+        return copy
 
 
 def search(opamp, temperature):
@@ -199,8 +209,8 @@ def calibrate(opamps, temperature, calibrated):
     return [search(opamp, temperature) for opamp in opamps]
 
 
-def part_trips(parameters, path, opamps, power_up, calibrated, table, step_c):
-    """Rising and falling trips of every code after production at 27 C and a power-up at power_up.
+def part_trips(parameters, path, opamps, power_up, calibrated, table, step_c, dacs=range(CODES // blocks.TAPS)):
+    """Rising and falling trips of the codes of dacs after production at 27 C and a power-up at power_up.
 
     B biases the core and A compares, as after the calibration sequence's swap back. Returns
     (rising, falling, PT codes, parts held back by the PT range).
@@ -213,8 +223,8 @@ def part_trips(parameters, path, opamps, power_up, calibrated, table, step_c):
     code_a, code_b = calibrate(opamps, power_up, calibrated)
     bias, comparator = offset(opamps[1], code_b), offset(opamps[0], code_a)
     # the falling edge is read only where the table goes below 0 C
-    cold = sorted({code // blocks.TAPS for code, value in table.items() if value < 0})
-    return (trips(path, kv, ki, bias, comparator, pt, False), trips(path, kv, ki, bias, comparator, pt, True, cold),
+    cold = sorted({code // blocks.TAPS for code, value in table.items() if value < 0} & set(dacs))
+    return (trips(path, kv, ki, bias, comparator, pt, False, dacs), trips(path, kv, ki, bias, comparator, pt, True, cold),
             pt, limited)
 
 
@@ -240,17 +250,19 @@ def table_errors(found, table):
     return found - expected
 
 
-def population(parameters, table, step_c, parts=PARTS, seed=SEED):
+def population(parameters, table, step_c, parts=PARTS, seed=SEED, power_up=POWER_UP, cases=("before", "after"),
+               dacs=range(CODES // blocks.TAPS)):
     """Errors against the table over the population, before and after calibration, from each alarm state."""
     rng = numpy.random.default_rng(seed)
-    spreads = {(case, edge): Spread() for case in ("before", "after") for edge in ("rising", "falling")}
-    first, limited = None, {"before": 0, "after": 0}
+    spreads = {(case, edge): Spread() for case in cases for edge in ("rising", "falling")}
+    first, limited = None, dict.fromkeys(cases, 0)
     for start in range(0, parts, CHUNK):
         count = min(CHUNK, parts - start)
         path, opamps = parameters.parts(rng, count)
-        power_up = rng.uniform(*POWER_UP, count)
-        for case in ("before", "after"):
-            rising, falling, _, held = part_trips(parameters, path, opamps, power_up, case == "after", table, step_c)
+        temperatures = rng.uniform(*power_up, count)
+        for case in cases:
+            rising, falling, _, held = part_trips(parameters, path, opamps, temperatures, case == "after", table,
+                                                  step_c, dacs)
             limited[case] += held
             spreads[case, "rising"].add(table_errors(rising, table))
             spreads[case, "falling"].add(table_errors(falling, table))
@@ -264,6 +276,21 @@ def nominal_trips(parameters, table, step_c):
     path, opamps = parameters.nominal()
     rising, falling, pt, _ = part_trips(parameters, path, opamps, numpy.array([trip.TRIM_TEMP]), True, table, step_c)
     return rising[0], falling[0], int(pt[0])
+
+
+def budget(parameters, table, step_c, codes, parts=BUDGET_PARTS):
+    """3 sigma of the rising error of each of codes after calibration: power-up at 27 C and at -40 C, and with
+    the threshold path's or the op-amps' spread alone over the drawn power-up, as the architecture's budget
+    quotes it."""
+    variants = {"powerup_27": (parameters, (27.0, 27.0)), "powerup_m40": (parameters, (-40.0, -40.0)),
+                "path": (parameters.alone(opamps=False), POWER_UP), "opamps": (parameters.alone(path=False), POWER_UP)}
+    found = {}
+    for name, (varied, power_up) in variants.items():
+        spreads, _, _ = population(varied, table, step_c, parts, SEED, power_up, ("after",),
+                                   sorted({code // blocks.TAPS for code in codes}))
+        sigma = spreads["after", "rising"].bounds()[2]
+        found[name] = {code: 3 * sigma[code] for code in codes}
+    return found
 
 
 def ranges(table):
@@ -335,9 +362,11 @@ def main():
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(1, mp_context=context) as pool:
         transistor = pool.submit(transistor_trip, codetable.worker_setup(setup, "trip"), table, step_c)
-        parameters = Parameters(blocks.simulate(setup, PATH_SAMPLES, OPAMP_SAMPLES))
+        simulated = blocks.simulate(setup, PATH_SAMPLES, OPAMP_SAMPLES)
+        parameters = Parameters(simulated)
         rising, falling, nominal_pt = nominal_trips(parameters, table, step_c)
         spreads, first, limited = population(parameters, table, step_c, args.parts)
+        terms = budget(parameters, table, step_c, [n125, n_m40])
         transistor = transistor.result()
 
     before, after = write_tables(setup.folder, table, spreads, first)
@@ -355,6 +384,11 @@ def main():
                                 ("trip_error_uncal_c", before, warm), ("trip_error_cold_uncal_c", before, cold)):
         for value in worst(*bounds, codes, name):
             print(f"{name} = {value:.4f}")
+    whole = spreads["after", "rising"].bounds()[2]
+    for label, code in (("125", n125), ("m40", n_m40)):
+        print(f"budget_{label}_all_c = {3 * whole[code]:.4f}")
+        for name, values in terms.items():
+            print(f"budget_{label}_{name}_c = {values[code]:.4f}")
     print(f"agreement_125_c = {rising[n125] - transistor['rise']:.4f}")
     print(f"code_step_c = {codetable.largest_gap(nominal):.4f}")
     print(f"model_trip_125_c = {rising[n125]:.4f}\ntransistor_trip_125_c = {transistor['rise']:.4f}")
@@ -364,10 +398,17 @@ def main():
     print(f"model_table_error_c = {numpy.max(errors[warm + cold]):.4f}")
     print(f"model_pt_code = {nominal_pt}\ntransistor_pt_code = {transistor['pt']}")
     print(f"transistor_trima_code = {transistor['trima']}\ntransistor_trimb_code = {transistor['trimb']}")
+    at = SAMPLE_TEMPERATURES.index(trip.TRIM_TEMP)
+    for key in ("base", "th8", "core"):
+        values = numpy.array([sample[key][at] for sample in simulated.path_samples])
+        print(f"spread_{key}_pct = {100 * numpy.std(values, ddof=1) / numpy.mean(values):.4f}")
+    print(f"spread_vbe_mv = {1e3 * numpy.std([sample['vbe'][at] for sample in simulated.path_samples], ddof=1):.4f}")
+    print(f"spread_offset_mv = {numpy.std([sample['use'][at] for sample in simulated.opamp_samples], ddof=1):.4f}")
     print(f"parts = {args.parts}\npath_samples = {parameters.samples[0]}\nopamp_samples = {parameters.samples[1]}")
     print(f"pt_limited_parts = {limited['after']}\npt_limited_parts_uncal = {limited['before']}")
     print(f"bound_uncertainty_c = {sigma * math.sqrt(5.5 / args.parts):.4f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+
 
 if __name__ == "__main__":
     try:
