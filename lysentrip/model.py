@@ -46,11 +46,11 @@ MAX_TRIM = 127
 PARTS = 16000
 SEED = 1
 CHUNK = 1000
-# Sixteen op-amp samples, as the trim testbench's held-code rows use, cost about 2 CPU-seconds each. A sample
-# of the threshold path (core sweep and DAC) costs about 9, so twelve keep the bench near its CPU budget, at
-# about 20 % uncertainty on each sigma.
+# Sixteen samples of each, as the trim testbench's held-code rows use, leave about 18 % uncertainty on each
+# sigma. An op-amp sample costs about 2 CPU-seconds and a threshold path sample (core sweep and DAC) about 9,
+# so more would take the bench past its CPU budget beside the transistor trip's power-up.
 OPAMP_SAMPLES = 16
-PATH_SAMPLES = 12
+PATH_SAMPLES = 16
 POWER_UP = (-40.0, 125.0)
 FIRST_PARTS = 5
 # parts of each budget line, which reads one code and needs only its sigma
