@@ -589,6 +589,47 @@ Slow cascode bias after power-up
    The cascode bias VC settles slowly after a power-up, so the DAC current is still 0.17 % low 30 us after
    the ramp and within 0.02 % only after about 50 us. The code table waits 80 us before it reads a point.
 
+Error model
+-----------
+
+Core balance from a swept VG
+   The code table's bench transconductor does not start the core (see Whole switch, *Code table after the
+   rebuilt core*). The model's core bench holds VG from a source and sweeps it in 10 mV steps at each
+   temperature, so the biasing loop is open and every point converges. The balance V(VR) = V(VBE) and the
+   slopes of V_BE and of ln I_core against V(VR) - V(VBE), which carry the biasing op-amp's offset into the
+   trip, come from a quadratic over three sweep points on either side of the balance.
+
+Operating points of the DAC across temperature
+   A DC sweep of VG through the core, thdac and the ladder fell back to source stepping at every point and took
+   71 CPU-seconds for 21 points at tt. thdac and the ladder load VG and VC with gates only, so the sweep runs on
+   the core alone, and thdac and the ladder are solved once at each temperature on the core's balance VG and
+   VC. An ``op`` that started from the previous temperature's solution took 46 to 1828 iterations against 381
+   for a fresh one, so each point starts with ``reset``. These runs were scratch decks of the blocks at tt
+   (schematic).
+
+Reset reloads the circuit
+   With ``reset`` after the alters of VG and VC and ``option temp``, every point of the DAC ran at 27 C and
+   VG = 0.5 V, because ``reset`` loads the deck again. The deck now resets first, and the bench checks each
+   point's temperature (from a B-source on ``temper``) and VG. A mismatch sample keeps its draw across the
+   reset: two points at one temperature gave the same currents to the printed digits.
+
+A vector named after a node
+   ``let ith = i(vith)`` took the place of the node voltage v(ith), and the tap ratios came out near 1e5.
+   Vectors made in the control block take names that no node has.
+
+DAC and mirror mismatch against the budget
+   The budget gives the DAC and mirror mismatch 0.4 C (3 sigma) of the 125 C code's error. In the model the
+   threshold path alone, with the op-amps' spread taken out, gives 3.12, 3.13 and 3.23 C at tt, ss_cold and
+   ff_hot (``budget_125_path_c``). Over the sixteen path samples at 27 C the base DAC current and the TH8
+   group, each times R_g, move by 0.77 to 0.78 % (1 sigma), while the core drop I_core R_bias moves by 0.14 to
+   0.16 %. The figures come from ``signoff sim signoff/lysen_trip.toml model --corner CORNER`` on commit
+   34e6ce1 (model on the schematic's blocks). The kit's coefficients give about 0.29 mV (1 sigma) of threshold
+   mismatch for each core branch, ten m=10 devices in series, and 0.26 mV for the thirteen base units, which
+   is 0.6 to 1 % of current between them, and 0.95 % for each res_high_po segment, so 0.47 % for R_bias of
+   four segments against 0.22 % for R_g. The 27 C PTAT trim adds one voltage at every code, so a gain error
+   epsilon of V_PTAT leaves epsilon (G(n) - G(n27)) Delta V_BE at code n, about 0.42 epsilon V or 130 epsilon
+   C at the 125 C code. This is not fixed, and the model's rows are in the pending list.
+
 Layout of the op-amp
 --------------------
 

@@ -56,17 +56,24 @@ cut of the switch, and were worked through the same way.
      - trimming the 27 C code to 27.0 C and not to its table temperature shifts every code by up to 0.85 C
      - high
      - the committed correction is applied after the search (with the sign of DR14)
-     - trip ``error_125_c`` (row trip_125) at every corner; the model is not built yet
-     - met in the schematic: error_125_c -0.39, 0.05 and -0.75 C at tt, ss_cold and ff_hot; the model is not built yet
+     - trip ``error_125_c`` (row trip_125) at every corner; the model applies the same rule, and the model
+       bench's ``agreement_125_c`` (row model_agreement) sets its nominal part against a transistor trip
+     - met in the schematic: error_125_c -0.39, 0.05 and -0.75 C at tt, ss_cold and ff_hot; the model's
+       nominal part takes the transistors' PT code at tt and ss_cold and one code lower at ff_hot, and agrees
+       within 0.035, 0.051 and 0.294 C (model bench, ``signoff sim`` runs of commit 34e6ce1)
    * - DR7
      - a part calibrated at -40 C and heated to the 125 C code keeps 0.71 of its threshold offset
      - medium
      - threshold part of the untrimmed offset at most 0.6 mV, power-up temperature drawn in the model
      - opamp_trim ``untrimmed_offset_mv`` (total only, row untrimmed_offset); ``make sim TEMP=-40`` powers up
-       again at -40 C with PT held; the threshold part and the model are not built yet
+       again at -40 C with PT held; the model draws the power-up temperature from -40 to 125 C and prints the
+       125 C code's 3 sigma after a 27 C and after a -40 C power-up (``budget_125_powerup_27_c`` and
+       ``budget_125_powerup_m40_c``)
      - unmet: the total has 3 sigma bounds of 16 samples up to 3.54, 3.94 and 3.64 mV at tt, ss_cold and
        ff_hot against 3 mV, and the threshold part (opamp_trim ``threshold_offset_mv``, row threshold_offset)
-       up to 6.54, 6.23 and 7.39 mV against 0.6 mV, listed in signoff/pending; the model is not built yet
+       up to 6.54, 6.23 and 7.39 mV against 0.6 mV, listed in signoff/pending; the model gives 3.41 to 3.47 C
+       (3 sigma) at the 125 C code after a 27 C power-up and 4.27 to 4.30 C after a -40 C one (model bench,
+       ``signoff sim`` runs of commit 34e6ce1)
    * - DR8
      - leakage of about 31 dumped units at ff_hot moves V_PTAT by 0.2%, which the 27 C trim can't take out
      - medium
@@ -126,7 +133,9 @@ cut of the switch, and were worked through the same way.
      - unmet: 3 sigma bounds up to 1.76, 1.68 and 2.02 mV at tt, ss_cold and ff_hot in the sign-off run of
        3ab4dd3, nearly all from a code found at -40 C and read at 125 C. The first-stage load reaches the input
        about 2.2 times as strongly in the threshold part as in the offset; five attempts are recorded in the
-       design notes and the row is listed in signoff/pending. The model does not take it up yet
+       design notes and the row is listed in signoff/pending. The model takes each held code's residual from
+       its own sixteen op-amp samples, and the op-amps alone give 1.61 to 1.66 C (3 sigma) at the 125 C code
+       (model bench, ``signoff sim`` runs of commit 34e6ce1)
    * - DR16
      - the cold alarm is HOT falling, which comes below the rising trip, so a rising-edge row misses it
      - medium

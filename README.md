@@ -91,6 +91,54 @@ run logs and the trip trials' own CPU seconds: switch 53.5 minutes, opamp_trim 6
 more than the measured CPU time, because more runs than cores were active for part of the run, so each
 figure is an upper bound.
 
+## Error model
+
+The error model (`lysentrip/model.py`) finds each code's trip from quantities of the blocks, which
+`lysentrip/blocks.py` simulates at the corner being signed off: the core with VG swept (V_BE of Q1 at the
+balance V(VR) = V(VBE), and how the biasing op-amp's offset moves V_BE and the core current), thdac and the
+ladder on the core's balance VG and VC (each bit group's current times R_g, the base current with the
+off-leakage of the dumped groups, and each tap's ratio to R_g), and the trim testbench's op-amp (untrimmed
+offset in the searched and the held state, and the trim step, at -40, 27 and 125 C). Sixteen mismatch samples
+of the threshold path and sixteen of the op-amp, with seeds 1 to 16, give the spreads. A population of
+16,000 parts (seed 1) draws each part's threshold path and its two op-amps with the samples' own covariance,
+trims PT by the production rule at 27 C after a power-up at 27 C, powers up again at a temperature drawn
+from -40 to 125 C, and reads every code's rising trip, and below 0 C also its falling trip, against the code
+table. The same draws with both op-amps left at code 0 give the error before calibration. The bench also runs
+the trip bench's power-up, production trim and rising trip of the 125 C code on transistors, and prints the
+model's nominal part less that trip as `agreement_125_c`. The trip noise is not estimated yet.
+
+The model bench writes two tables in its run folder for the datasheet:
+
+| File | Columns |
+|---|---|
+| `trip_error.csv` | code, table_c, and the 3 sigma bounds of the error before (before_low_c, before_high_c) and after calibration (after_low_c, after_high_c), from the rising edge at 0 C and above and from both edges below |
+| `parts.csv` | code, table_c, and the rising error after calibration of each of the first five parts (part_1_c to part_5_c) |
+
+Figures of the model bench from `signoff sim signoff/lysen_trip.toml model --corner CORNER` runs of commit
+34e6ce1, from the model on the schematic's blocks, except the transistor trip in the agreement. The 3 sigma
+terms give the 125 C code's error with the power-up at 27 C or at -40 C, and with the spread of the threshold
+path (DAC, mirrors, ladder and PNPs) or of the op-amps alone.
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| trip_error_c (codes 0 to 125 C) | -4.30 to 3.04 C | -4.26 to 3.13 C | -4.67 to 2.84 C | trip_error_model, ±1.5 C, missed |
+| trip_error_cold_c (codes -40 to 0 C) | -2.54 to 4.47 C | -2.60 to 4.37 C | -2.45 to 4.68 C | trip_error_model_cold, ±2 C, missed |
+| trip_error_uncal_c (codes 0 to 125 C, before calibration) | -9.30 to 8.60 C | -9.21 to 8.61 C | -9.53 to 8.19 C | none |
+| agreement_125_c | 0.035 C | 0.051 C | 0.294 C | model_agreement, ±0.5 C, met |
+| code_step_c | 0.834 C | 0.835 C | 0.831 C | code_step, at most 1 C at tt, met |
+| 3 sigma at the 125 C code, power-up at 27 C | 3.41 C | 3.43 C | 3.47 C | |
+| 3 sigma at the 125 C code, power-up at -40 C | 4.27 C | 4.28 C | 4.30 C | |
+| 3 sigma at the 125 C code, threshold path alone | 3.12 C | 3.13 C | 3.23 C | |
+| 3 sigma at the 125 C code, op-amps alone | 1.61 C | 1.64 C | 1.66 C | |
+| bench CPU time | 6.6 min | 7.8 min | 6.8 min | |
+
+The threshold path alone takes 3.1 to 3.2 C (3 sigma) at the 125 C code, where the budget gives the DAC and mirror
+mismatch 0.4 C, because the DAC currents move by about 0.8 % (1 sigma) against the core's drop and the 27 C
+trim can't take out a gain error (see the design notes, *DAC and mirror mismatch against the budget*). The
+model's nominal part lies -0.76 to 1.39 C from the committed code table over -40 to 125 C at tt, and -0.69 C
+and 0.69 to 1.06 C at the 125 C and -40 C codes, where the trip bench reads -0.72 C and 0.65 to 1.02 C on
+transistors, so much of the mean error is the stale table's.
+
 ## Layout
 
 ![op-amp layout](doc/opamp_layout.png)
@@ -129,6 +177,7 @@ at tt and is written by `make table` from block simulations.
 | `rtl/cal_fsm.sv` | the calibration search |
 | `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac |
 | `lysentrip/trip.py` | the trip bench, a command bench of the sign-off configuration |
+| `lysentrip/model.py`, `lysentrip/blocks.py` | the error model and the block simulations that it takes its parameters from, the model bench of the sign-off configuration |
 | `lysentrip/` | trip measurement, production trim, code table generator, switch figures, crossings |
 | `layout/` | the op-amp's and the swap's layouts as Magic Tcl scripts from the PDK's device generators, their checks and the op-amp's picture |
 | `tests/` | pytest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -151,6 +200,9 @@ rising trip of the 125 C code at 1.7 and 1.9 V. With TEMP set, the switch is pow
 again at TEMP with PT held before the trips are found. It is the trip bench of the sign-off configuration
 and took 11.5 minutes of wall time and 13 CPU-minutes at tt on three workers in a `signoff sim` run of the
 trip bench while other benches shared the machine.
+`make model` (CORNER, by default tt) runs the model bench outside sign-off, writes `trip_error.csv` and
+`parts.csv` in `build/runs/CORNER`, and prints the trip error against the threshold code before and after
+calibration with the model's figures.
 `make cal` calibrates the whole switch on transistors and prints both 8-bit trim codes and both residual
 offsets. `make layout` draws the op-amp and the swap, extracts them with capacitance only, and runs DRC in Magic
 and LVS in netgen against `circuits/opamp.spice` and `circuits/swap.spice`. Both are signed off in
