@@ -23,8 +23,6 @@ FIT_POINTS = 3
 # the threshold path: V_BE of Q1, then each current into the ladder times R_g, then each tap's R_t / R_g
 PATH = (["vbe", "base"] + [f"th{bit}" for bit in TH_BITS] + ["hys"] + [f"pt{bit}" for bit in PT_BITS]
         + [f"ratio{tap}" for tap in range(1, TAPS)])
-# what the biasing op-amp's offset moves: V_BE and ln I_core per volt of V(VR) - V(VBE)
-SENSITIVITIES = ("kv", "ki")
 OPAMP = ("search", "use", "step")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
@@ -44,18 +42,14 @@ def sample_setup(setup, name, seed):
     return copy
 
 
-def sweep_range(vdd):
-    return 0.1, round(vdd - 0.8, 3)
-
-
 def core_body(vdd, temperatures):
     """ptat_core with VG from a source, swept at each temperature, so the biasing loop is open."""
-    low, high = sweep_range(vdd)
     lines = [".option gminsteps=0", "vsupply vdd 0 {vdd}", "vvg vg 0 0.5", "xcore vbe vr vg vc porn vdd 0 ptat_core",
-             ".control", "set wr_singlescale", "set wr_vecnames", "save v(vbe) v(vr) v(xcore.e8) v(vc)"]
+             "btemperature die 0 v=temper", ".control", "set wr_singlescale", "set wr_vecnames",
+             "save v(vbe) v(vr) v(xcore.e8) v(vc) v(die)"]
     for index, temperature in enumerate(temperatures):
-        lines += [f"option temp={temperature:g}", f"dc vvg {low:g} {high:g} {VG_STEP:g}",
-                  f"wrdata core_{index}.dat v(vbe) v(vr) v(xcore.e8) v(vc)"]
+        lines += [f"option temp={temperature:g}", f"dc vvg 0.1 {vdd - 0.8:.3f} {VG_STEP:g}",
+                  f"wrdata core_{index}.dat v(vbe) v(vr) v(xcore.e8) v(vc) v(die)"]
     return "\n".join(lines + [".endc"])
 
 
@@ -85,7 +79,13 @@ def balance(table):
 
 def run_core(setup, temperatures, name="core"):
     setup.run(name, f"core with VG swept at {setup.corner}", core_body(setup.vdd, temperatures))
-    return [balance(spicedata.read_table(setup.folder / f"core_{index}.dat")) for index in range(len(temperatures))]
+    found = []
+    for index, temperature in enumerate(temperatures):
+        table = spicedata.read_table(setup.folder / f"core_{index}.dat")
+        if numpy.any(numpy.abs(spicedata.column(table, "v(die)") - temperature) > 1e-6):
+            raise BlockError(f"{setup.folder / name}.log: sweep {index} did not run at {temperature:g} C")
+        found.append(balance(table))
+    return found
 
 
 DUMPS = [f"th{bit}" for bit in TH_BITS] + ["hys"] + [f"pt{bit}" for bit in PT_BITS]

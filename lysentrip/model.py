@@ -88,7 +88,12 @@ class Parameters:
         self.samples = (len(simulated.path_samples), len(simulated.opamp_samples))
 
     def parts(self, rng, count):
-        """Threshold paths (count, quantity, GRID) and op-amps A and B (count, search/use/step, temperature)."""
+        """Threshold paths (count, quantity, GRID) and op-amps A and B (count, search/use/step, temperature).
+
+        A part's deviation is the sum of the samples' centred deviations, each weighted by a normal draw and
+        divided by sqrt(samples - 1), a Gaussian with the samples' own covariance, correlations across the
+        quantities and shape over temperature.
+        """
         path = self.path + numpy.einsum("ps,sqt->pqt", rng.standard_normal((count, self.samples[0])), self.path_spread)
         opamps = [self.opamp + numpy.einsum("ps,sqt->pqt", rng.standard_normal((count, self.samples[1])),
                                             self.opamp_spread) for _ in "AB"]
