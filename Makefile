@@ -13,7 +13,7 @@ VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table crossings logic flow test pytest signoff layout layout_views layout_png datasheet clean
+.PHONY: all rtl sim cal table model crossings logic flow test pytest signoff layout layout_views layout_png datasheet clean
 
 all: rtl
 
@@ -31,6 +31,9 @@ cal: $(VVP)
 
 table: $(VVP)
 	$(PYTHON) -m lysentrip.codetable
+
+model: $(VVP)
+	$(PYTHON) -m lysentrip.model --corner $(CORNER)
 
 crossings:
 	$(PYTHON) -m lysentrip.crossings
