@@ -581,12 +581,14 @@ class Sheet:
             cold = printed_one(figures[corner], "trip_error_cold_c", points[corner])
             after[corner] = (f"{min(values):.2f} to {max(values):.2f} C for codes 0 to 125 C and "
                              f"{min(cold):.2f} to {max(cold):.2f} C below at {corner}")
-        at_27 = {corner: figures[corner]["trip_error_27_c"] for corner in points
-                 if "trip_error_27_c" in figures[corner]}
+        at_27 = {corner: (max(figures[corner]["budget_125_powerup_27_c"]),
+                          max(figures[corner]["budget_125_powerup_m40_c"])) for corner in points
+                 if "budget_125_powerup_27_c" in figures[corner] and "budget_125_powerup_m40_c" in figures[corner]}
         if at_27:
-            words = "; ".join(f"{min(values):.2f} to {max(values):.2f} C at {corner}"
-                              for corner, values in at_27.items())
-            first = f"With a power-up at 27 C it lies from {words} for codes 0 to 125 C (trip_error_27_c)."
+            words = "; ".join(f"{cool:.2f} C after a power-up at 27 C and {cold:.2f} C after one at -40 C at {corner}"
+                              for corner, (cool, cold) in at_27.items())
+            first = (f"At the 125 C code its 3 sigma spread is {words} (budget_125_powerup_27_c and "
+                     f"budget_125_powerup_m40_c).")
         else:
             first = ("The model bench prints no separate figure for a power-up at 27 C: its population draws the "
                      "power-up temperature from -40 to 125 C.")

@@ -193,6 +193,18 @@ def test_model_quotes(tmp_path):
     assert "estimate from .noise" in sheet.quotes[2]
 
 
+def test_model_quotes_both_power_ups(tmp_path):
+    folder = copy_run(tmp_path)
+    log = folder / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text() + "budget_125_powerup_27_c = 3.41\nbudget_125_powerup_m40_c = 4.27\n")
+    run = case_run(folder)
+    run.sim = True
+    run.rows["trip_error_model"].status = "met"
+    sheet = datasheet.Sheet(run, run)
+    sheet.model_section()
+    assert "3.41 C after a power-up at 27 C and 4.27 C after one at -40 C at tt" in sheet.quotes[0]
+
+
 def test_model_without_its_files_fails(tmp_path):
     folder = copy_run(tmp_path)
     (folder / "spec" / "model" / "tt" / "parts.csv").unlink()
