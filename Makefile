@@ -13,7 +13,7 @@ VVP = build/rtl/cal_fsm.vvp
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim cal table model crossings logic flow test pytest signoff layout layout_views layout_png datasheet clean
+.PHONY: all rtl sim cal table model crossings logic flow test pytest signoff layout layout_views layout_png noise datasheet clean
 
 all: rtl
 
@@ -82,8 +82,12 @@ layout_png: layout
 	$(PYTHON) layout/png.py $(LAYOUT)/opamp.gds $(LAYOUT)/opamp_layout.png
 
 # the sheet names the runs' commit: HEAD unless COMMIT is given, checked against each report's inputs
-datasheet:
-	$(PYTHON) doc/datasheet.py --switch-run $(SWITCH_RUN) --opamp-run $(OPAMP_RUN) \
+# no row uses the noise bench, so the sign-off run leaves it out and the sheet runs it itself
+noise:
+	signoff sim signoff/lysen_trip.toml noise -j 3 --out build/noise
+
+datasheet: noise
+	$(PYTHON) doc/datasheet.py --switch-run $(SWITCH_RUN) --opamp-run $(OPAMP_RUN) --noise-run build/noise \
 		$(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE)) $(if $(SIM),--sim)
 
 pytest:

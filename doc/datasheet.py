@@ -608,18 +608,20 @@ class Sheet:
                                            f"3 sigma bounds and the first {len(parts)} parts, from the model bench "
                                            f"at tt of {self.switch.describe()} (model)."))
 
-    def noise_section(self):
+    def noise_section(self, folder, commit):
+        """Trip noise from signoff sim runs of the noise bench, which no row of the sign-off run uses."""
         noise = {}
-        for corner, folder in self.points("noise").items():
-            noise[corner] = max(printed_one(printed(folder), "trip_noise_c_rms", folder))
-        if not noise:
-            self.quotes.append("Trip noise: not estimated, because the noise bench was not run.")
-            return
+        for corner in CORNERS:
+            point = folder / "spec" / "noise" / corner
+            if not point.is_dir():
+                raise SheetError(f"{point}: no run of the noise bench at {corner}")
+            noise[corner] = max(printed_one(printed(point), "trip_noise_c_rms", point))
         self.quotes.append(f"Trip noise at the code nearest each corner's temperature: {listing(noise, 'C rms')} "
-                           f"(noise bench trip_noise_c_rms, schematic). This is an estimate from .noise, because "
-                           f"ngspice has no periodic noise analysis: the input-referred noise of the whole front "
-                           f"end at the comparator's input, held at its threshold, weighted by the comparator's "
-                           f"own open-loop response from 1 Hz, and divided by the sensitivity at the trip.")
+                           f"(noise bench, signoff sim runs at commit {commit}, schematic). This is an estimate "
+                           f"from .noise, because ngspice has no periodic noise analysis: the input-referred "
+                           f"noise of the whole front end at the comparator's input, held at its threshold by a "
+                           f"slow servo, weighted by the comparator's own open-loop response from 1 Hz, and "
+                           f"divided by the sensitivity at the trip.")
 
     def switch_section(self):
         function = self.switch.row("function_tt")
@@ -772,10 +774,10 @@ class Sheet:
         return "\n".join(lines)
 
 
-def build(switch_run, opamp_run):
+def build(switch_run, opamp_run, noise_run, noise_commit):
     sheet = Sheet(switch_run, opamp_run)
     sheet.model_section()
-    sheet.noise_section()
+    sheet.noise_section(noise_run, noise_commit)
     sheet.switch_section()
     sheet.trip_section()
     sheet.residual_section()
@@ -792,12 +794,16 @@ def main(argv=None):
     parser.add_argument("--date", help="date of the runs, by default that of each report")
     parser.add_argument("--sim", action="store_true",
                         help="the folders hold signoff sim runs, which have no report: the sheet is a draft")
+    parser.add_argument("--noise-run", default=str(ROOT / "build/noise"),
+                        help="signoff sim runs of the noise bench at every corner")
+    parser.add_argument("--noise-commit", help="commit of the noise runs, by default HEAD")
     parser.add_argument("--out", default=str(HERE), help="folder of the sheet and its plots")
     args = parser.parse_args(argv)
     try:
         switch_run = open_run("lysen_trip", args.switch_run, args.sim, args.commit, args.date)
         opamp_run = open_run("opamp", args.opamp_run, args.sim, args.commit, args.date)
-        text, plots = build(switch_run, opamp_run)
+        noise_commit = args.noise_commit or git("rev-parse", "--short", "HEAD").decode().strip()
+        text, plots = build(switch_run, opamp_run, Path(args.noise_run), noise_commit)
     except SheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

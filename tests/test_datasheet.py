@@ -187,10 +187,27 @@ def test_model_quotes(tmp_path):
     assert "no separate figure for a power-up at 27 C" in sheet.quotes[0]
     assert sheet.quotes[1].endswith("-9.00 to 8.00 C for codes 0 to 125 C and -10.50 to 9.50 C below at tt.")
     assert "trip_error" in sheet.plots
-    sheet.noise_section()
-    assert sheet.quotes[2].startswith("Trip noise at the code nearest each corner's temperature: 0.012 C rms at tt "
-                                      "(noise bench")
-    assert "estimate from .noise" in sheet.quotes[2]
+    assert "trip_error" in sheet.plots
+
+
+def test_noise_quote(tmp_path):
+    run = case_run()
+    sheet = datasheet.Sheet(run, run)
+    folder = tmp_path / "noise"
+    for corner, value in (("tt", 0.012), ("ss_cold", 0.03), ("ff_hot", 0.02)):
+        (folder / "spec" / "noise" / corner).mkdir(parents=True)
+        (folder / "spec" / "noise" / corner / "run.log").write_text(f"trip_noise_c_rms = {value}\n")
+    sheet.noise_section(folder, "abc1234")
+    assert sheet.quotes[0].startswith("Trip noise at the code nearest each corner's temperature: 0.012, 0.03 and "
+                                      "0.02 C rms at tt, ss_cold and ff_hot (noise bench, signoff sim runs at commit "
+                                      "abc1234")
+    assert "estimate from .noise" in sheet.quotes[0]
+    (folder / "spec" / "noise" / "ss_cold" / "run.log").unlink()
+    with pytest.raises(datasheet.SheetError, match="no run log"):
+        datasheet.Sheet(run, run).noise_section(folder, "abc1234")
+    (folder / "spec" / "noise" / "ss_cold").rmdir()
+    with pytest.raises(datasheet.SheetError, match="no run of the noise bench at ss_cold"):
+        datasheet.Sheet(run, run).noise_section(folder, "abc1234")
 
 
 def test_model_quotes_both_power_ups(tmp_path):
