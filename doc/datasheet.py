@@ -299,8 +299,9 @@ def printed_one(figures, name, folder):
     return figures[name]
 
 
-def read_csv(path, columns):
-    """Columns of a numeric CSV file by name, every listed column required."""
+def read_csv(path, columns, gaps=()):
+    """Columns of a numeric CSV file by name, every listed column required. Only the columns named in gaps
+    may hold nan, where the writer had no value."""
     if not path.is_file():
         raise SheetError(f"{path}: missing from the run")
     with open(path, newline="") as handle:
@@ -325,13 +326,15 @@ def read_csv(path, columns):
     if not rows:
         raise SheetError(f"{path}: no data rows")
     table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
+    allowed = numpy.array([name in gaps for name in header])
+    if not numpy.all(numpy.isfinite(table) | (numpy.isnan(table) & allowed)):
         raise SheetError(f"{path}: a value is not finite")
     return {name: table[:, index] for index, name in enumerate(header)}
 
 
 def read_trip_error(path):
-    table = read_csv(path, TRIP_ERROR_COLUMNS)
+    """Bounds of each code's error; a bound is nan where a part's trip lies outside the model's temperatures."""
+    table = read_csv(path, TRIP_ERROR_COLUMNS, gaps=TRIP_ERROR_COLUMNS[2:])
     if numpy.any(numpy.diff(table["code"]) <= 0):
         raise SheetError(f"{path}: the codes do not rise")
     for stage in ("before", "after"):
@@ -356,8 +359,13 @@ def error_bounds(table, low, high):
     inside = (table["table_c"] >= low) & (table["table_c"] <= high)
     if not inside.any():
         raise SheetError(f"no code of trip_error.csv lies from {low:g} to {high:g} C")
-    return {stage: (float(table[f"{stage}_low_c"][inside].min()), float(table[f"{stage}_high_c"][inside].max()))
-            for stage in ("before", "after")}
+    bounds = {}
+    for stage in ("before", "after"):
+        low_bounds, high_bounds = table[f"{stage}_low_c"][inside], table[f"{stage}_high_c"][inside]
+        if numpy.isnan(low_bounds).any() or numpy.isnan(high_bounds).any():
+            raise SheetError(f"trip_error.csv: a {stage}-calibration bound from {low:g} to {high:g} C is nan")
+        bounds[stage] = (float(low_bounds.min()), float(high_bounds.max()))
+    return bounds
 
 
 def read_trials(path, code, vdd):
@@ -598,9 +606,9 @@ class Sheet:
             f"{'; '.join(after.values())} (trip_error_c and trip_error_cold_c).")
         before = []
         for corner, one in tables.items():
-            inside, below = error_bounds(one, 0.0, 125.0)["before"], error_bounds(one, -numpy.inf, 0.0)["before"]
+            inside, below = error_bounds(one, 0.0, 125.0)["before"], error_bounds(one, -40.0, 0.0)["before"]
             before.append(f"{inside[0]:.2f} to {inside[1]:.2f} C for codes 0 to 125 C and {below[0]:.2f} to "
-                          f"{below[1]:.2f} C below at {corner}")
+                          f"{below[1]:.2f} C from -40 to 0 C at {corner}")
         self.quotes.append(f"Trip error before calibration, with both op-amps untrimmed (model, 3 sigma bounds from "
                            f"trip_error.csv): {'; '.join(before)}.")
         self.plots["trip_error"] = png(plot_trip_error(table, parts, "tt"), "trip error against threshold code")

@@ -126,7 +126,8 @@ def test_parts_take_the_first_five():
     assert parts["part 2"][0] == pytest.approx(-0.08)
 
 
-@pytest.mark.parametrize("garble", [("before_high_c", "before_top_c"), ("\n3,", "\n3,x"), (",-7.5,", ",nan,")])
+@pytest.mark.parametrize("garble", [("before_high_c", "before_top_c"), ("\n3,", "\n3,x"), (",-7.5,", ",inf,"),
+                                    ("\n3,75,", "\n3,nan,")])
 def test_garbled_trip_error_fails(tmp_path, garble):
     path = tmp_path / "trip_error.csv"
     text = (CASE / "run" / "spec" / "model" / "tt" / "trip_error.csv").read_text()
@@ -134,6 +135,16 @@ def test_garbled_trip_error_fails(tmp_path, garble):
     path.write_text(text.replace(*garble, 1))
     with pytest.raises(datasheet.SheetError):
         datasheet.read_trip_error(path)
+
+
+def test_bound_outside_the_model_grid(tmp_path):
+    path = tmp_path / "trip_error.csv"
+    text = (CASE / "run" / "spec" / "model" / "tt" / "trip_error.csv").read_text()
+    path.write_text(text.replace(",-7.5,", ",nan,", 1))
+    table = datasheet.read_trip_error(path)
+    assert datasheet.error_bounds(table, -40.0, 0.0)["before"] == (-10.0, 9.0)
+    with pytest.raises(datasheet.SheetError, match="bound from 0 to 125 C is nan"):
+        datasheet.error_bounds(table, 0.0, 125.0)
 
 
 def test_parts_on_other_codes_fail(tmp_path):
@@ -185,7 +196,7 @@ def test_model_quotes(tmp_path):
                                     "0.71 C for codes 0 to 125 C and -1.02 to 1.04 C below at tt (trip_error_c "
                                     "and trip_error_cold_c).")
     assert "no separate figure for a power-up at 27 C" in sheet.quotes[0]
-    assert sheet.quotes[1].endswith("-9.00 to 8.00 C for codes 0 to 125 C and -10.50 to 9.50 C below at tt.")
+    assert sheet.quotes[1].endswith("-9.00 to 8.00 C for codes 0 to 125 C and -10.00 to 9.00 C from -40 to 0 C at tt.")
     assert "trip_error" in sheet.plots
     assert "trip_error" in sheet.plots
 

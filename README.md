@@ -23,74 +23,77 @@ polarity of their own output, one biasing the PTAT core while the other is searc
 
 ## Results
 
-Figures of the sign-off run that .ci/run made on a clean clone of commit 3ab4dd3 on 2026-12-24 (the clone held
-the same tree under an earlier message of that commit). The columns tt, ss_cold and ff_hot give the least and the
-greatest value that the benches printed at each corner, over every condition and sample. For the rows judged
-on 3 sigma over 16 mismatch samples they are the bounds of the mean plus or minus 3 sigma, as sign-off
-computed them. Worst, Where and Sign-off are copied from sign-off's own table of that run
-(`doc/results_table.py` lays the two out). The switch's configuration ended SIGNOFF OPEN: every row that
-missed is listed in `signoff/pending`, and the rows of the model, the logic bench and the flow were not built
-at that commit. The logic bench and the flow came later, and their figures are given under *Calibration
-logic*. The drawn cells' configuration ended SIGNOFF PASS.
+Figures of the sign-off run that .ci/run made on a clean clone of commit db20dd6 on 2026-12-25, with an
+empty HOME. The columns tt, ss_cold and ff_hot give the least and the greatest value that the benches printed
+at each corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch samples they
+are the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where and Sign-off are
+copied from sign-off's own table of that run (`doc/results_table.py` lays the two out). The switch's
+configuration ended SIGNOFF OPEN, with every row that missed listed in `signoff/pending`, and its three planted
+faults caught. The drawn cells' configuration ended SIGNOFF PASS.
 
-The switch (`signoff/lysen_trip.toml`), from the schematic:
+The switch (`signoff/lysen_trip.toml`). The transistor rows come from the schematic. The rows trip_error_model,
+trip_error_model_cold, trip_error_stretch and code_step come from the error model, whose parameters are block
+simulations of the schematic, and model_agreement sets the model against a transistor trip of the schematic.
+The logic and flow rows come from the RTL and from the routed standard-cell netlist.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 |  |  | 0 | tt ramp_us=1 | met on the schematic |
 | function | at most 0 | 0 | 0 | 0 | 0 | tt ramp_us=1 | met on the schematic |
-| residual_offset | at least -0.15, at most 0.15 mV | 0.02229 to 0.02691 | -0.05509 to -0.04671 | 0.006365 to 0.007508 | -0.055085 mV | ss_cold ramp_us=1 | met on the schematic |
-| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.2933 to 0.1 | -0.04305 to 0.07294 | -0.1877 to 0.06018 | -0.29334 mV | tt sample 10 | missed on the schematic |
+| residual_offset | at least -0.15, at most 0.15 mV | 0.02229 to 0.02691 | -0.05508 to -0.04671 | 0.006365 to 0.007508 | -0.055084 mV | ss_cold ramp_us=1 | met on the schematic |
+| residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.01468 to 0.07866 | -0.08454 to 0.09782 | -0.1343 to 0.07359 | -0.13429 mV | ff_hot sample 13 | met on the schematic |
 | rdy_time | at most 400 us | 240.6 to 264.1 | 245 to 264 | 235.5 to 264.1 | 264.12 us | ff_hot ramp_us=1 | met on the schematic |
-| supply_current | at most 20 uA | 18.68 |  |  | 18.682 uA | tt ramp_us=1 | met on the schematic |
-| core_start | at most 100 us | 0 to 9.038 | 0 to 11.96 | 0 to 8.412 | 11.96 us | ss_cold ramp_us=1 | met on the schematic |
-| loop_phase_margin | at least 60 deg | 72.56 | 66.81 | 79.42 | 66.806 deg | ss_cold | met on the schematic |
-| loop_gain_margin | at least 10 dB | 50.19 | 19.53 | 50.14 | 19.528 dB | ss_cold | met on the schematic |
-| trip_125 | at least -2, at most 2 C | -0.7218 | -0.6317 | -1.232 | -1.2324 C | ff_hot | met on the schematic |
-| trip_m40 | at least -2.5, at most 2.5 C | 0.6474 to 1.021 | 0.5755 to 0.944 | 0.6357 to 1.012 | 1.0209 C | tt | met on the schematic |
+| supply_current | at most 20 uA | 18.68 to 18.68 |  |  | 18.682 uA | tt ramp_us=100 | met on the schematic |
+| core_start | at most 100 us | 0 to 8.997 | 0 to 11.96 | 0 to 8.284 | 11.96 us | ss_cold ramp_us=1 | met on the schematic |
+| loop_phase_margin | at least 60 deg | 61.09 | 66.92 | 79.57 | 61.088 deg | tt | met on the schematic |
+| loop_gain_margin | at least 10 dB | 50.2 | 19.65 | 50.15 | 19.647 dB | ss_cold | met on the schematic |
+| trip_125 | at least -2, at most 2 C | -0.7218 | -0.6316 | -1.232 | -1.2324 C | ff_hot | met on the schematic |
+| trip_m40 | at least -2.5, at most 2.5 C | 0.6475 to 1.021 | 0.5755 to 0.944 | 0.6357 to 1.012 | 1.0209 C | tt | met on the schematic |
 | supply_shift | at least -0.3, at most 0.3 C | 0.0054 | 0.0033 | 0.0128 | 0.0128 C | ff_hot | met on the schematic |
 | hysteresis_125 | at least 0.5, at most 2 C | 1.088 | 1.118 | 1.046 | 1.0462 C | ff_hot | met on the schematic |
-| trip_error_model | at least -1.5, at most 1.5 C |  |  |  |  |  | not measured |
-| trip_error_model_cold | at least -2, at most 2 C |  |  |  |  |  | not measured |
-| trip_error_stretch | at least -0.75, at most 0.75 C |  |  |  |  |  | not measured (stretch) |
-| model_agreement | at least -0.5, at most 0.5 C |  |  |  |  |  | not measured |
-| logic_bench | at most 0 |  |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  |  | not measured |
-| flow_setup_slack | at least 0 ns |  |  |  |  |  | not measured |
-| flow_hold_slack | at least 0 ns |  |  |  |  |  | not measured |
-| flow_violations | at most 0 |  |  |  |  |  | not measured |
-| untrimmed_offset | at least -3, at most 3 mV | -2.987 to 2.949 | -3.225 to 3.337 | -3.058 to 2.354 | 3.3371 mV | ss_cold, 3sigma of 16 samples | missed on the schematic |
-| trim_step_error | at least -0.3, at most 0.3 LSB | -4.646 to 5.601 | -9.219 to 10.47 | -3.88 to 4.694 | 10.47 LSB | ss_cold, 3sigma of 16 samples | missed on the schematic |
+| trip_error_model | at least -1.5, at most 1.5 C | -4.302 to 3.036 | -4.259 to 3.133 | -4.672 to 2.835 | -4.6722 C | ff_hot | missed on the schematic |
+| trip_error_model_cold | at least -2, at most 2 C | -2.539 to 4.466 | -2.598 to 4.374 | -2.454 to 4.677 | 4.6774 C | ff_hot | missed on the schematic |
+| trip_error_stretch | at least -0.75, at most 0.75 C | -4.302 to 3.036 | -4.259 to 3.133 | -4.672 to 2.835 | -4.6722 C | ff_hot | missed on the schematic (stretch) |
+| model_agreement | at least -0.5, at most 0.5 C | 0.0346 | 0.0506 | 0.2939 | 0.2939 C | ff_hot | met on the schematic |
+| logic_bench | at most 0 | 0 |  |  | 0 | tt | met |
+| logic_reset | at most 0 | 0 |  |  | 0 | tt | met |
+| flow_setup_slack | at least 0 ns | 4.104 |  |  | 4.104 ns | tt | met |
+| flow_hold_slack | at least 0 ns | 0.11 |  |  | 0.11 ns | tt | met |
+| flow_violations | at most 0 | 0 |  |  | 0 | tt | met |
+| code_step | at most 1 C | 0.8345 |  |  | 0.8345 C | tt | met on the schematic |
+| untrimmed_offset | at least -3, at most 3 mV | -3.11 to 2.478 | -3.373 to 2.793 | -3.262 to 2.026 | -3.3726 mV | ss_cold, 3sigma of 16 samples | missed on the schematic |
+| trim_step_error | at least -0.3, at most 0.3 LSB | -4.105 to 4.999 | -7.416 to 6.122 | -3.412 to 4.208 | -7.4161 LSB | ss_cold, 3sigma of 16 samples | missed on the schematic |
 | decision | at least 1 | 1 | 1 | 1 | 1 | tt sample 1 | met on the schematic |
-| threshold_offset | at least -0.6, at most 0.6 mV | -4.855 to 6.114 | -4.74 to 5.822 | -4.337 to 7.124 | 7.1236 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
-| offset_drift | at least -0.426, at most 0.426 mV | -1.764 to 1.437 | -1.684 to 1.178 | -2.024 to 1.263 | -2.0236 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
+| threshold_offset | at least -0.6, at most 0.6 mV | -5.011 to 4.91 | -4.936 to 4.714 | -4.167 to 5.573 | 5.573 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
+| offset_drift | at least -0.426, at most 0.426 mV | -1.482 to 1.516 | -1.514 to 1.557 | -1.672 to 1.234 | -1.6721 mV | ff_hot, 3sigma of 16 samples | missed on the schematic |
 | dac_leakage | at least -0.02, at most 0.02 % | 0.001403 | 0.001783 | 0.00612 | 0.0061196 % | ff_hot | met on the schematic |
 | por_edges | at least 1, at most 1 | 1 | 1 | 1 | 1 | tt ramp_us=1 | met on the schematic |
 | centred_residual | at least -0.6, at most 0.6 LSB | -0.3902 to 0.4248 | -0.4054 to 0.462 | -0.3639 to 0.4103 | 0.462 LSB | ss_cold | met on the schematic |
-| core_shift | at most 0.1 % | 2.576e-05 to 2.644e-05 | 0.0001484 to 0.0001547 | 0.01775 to 0.01776 | 0.017757 % | ff_hot ramp_us=100 | met on the schematic |
-| source_headroom | at least 100 mV | 202.4 | 106.5 | 211.5 | 106.46 mV | ss_cold | met on the schematic |
+| core_shift | at most 0.1 % | 2.618e-05 to 2.766e-05 | 0.0001501 to 0.0001503 | 0.01775 to 0.01775 | 0.017755 % | ff_hot ramp_us=1 | met on the schematic |
+| source_headroom | at least 100 mV | 203.2 | 106.4 | 216.3 | 106.39 mV | ss_cold | met on the schematic |
 
 The drawn op-amp and swap (`signoff/opamp.toml`): DRC with no violation, LVS matched, capacitance
 extracted, and the planted layout fault caught by LVS. Its row simulates opamp_cal with both the op-amp and
-the swap extracted, in the same CI run, where `signoff run signoff/opamp.toml` ended SIGNOFF PASS (extracted
-layout):
+the swap extracted (extracted layout):
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Where | Sign-off |
 |---|---|---|---|---|---|---|---|
 | residual_offset | at least -0.15, at most 0.15 mV | 0.01743 | -0.06361 | -0.00258 | -0.063612 mV | ss_cold | met |
 
-The switch testbench also prints the settling after a code change (`code_settle_us`: 4.1, 8.1 and 8.9 us at
+The switch testbench also prints the settling after a code change (`code_settle_us`: 4.1, 8.2 and 8.9 us at
 tt, ss_cold and ff_hot) and the core's largest excursion after a code change (`code_kick_pct`: 23.4, 40.0
 and 6.9 %). The trip rows come from the trip bench, which finds each edge from the comparator input on its
 own branch against the comparator op-amp's threshold read in the loop at the same temperature and supply
-(see the design notes, *Slow comparator in a transient trial*).
+(see the design notes, *Slow comparator in a transient trial*). The trip noise, an estimate from .noise, is
+given in the datasheet.
 
-The whole CI run took 26.2 minutes of wall time on 8 cores and 184.7 CPU-minutes (user 182.0, system 2.7),
+The whole CI run took 19.2 minutes of wall time on 8 cores and 119.6 CPU-minutes (user 116.4, system 3.1),
 against 45 minutes and 200 CPU-minutes. `doc/bench_times.py` gives each bench's time from the spans of its
-run logs and the trip trials' own CPU seconds: switch 53.5 minutes, opamp_trim 63.5, trip 42.6, opamp_cal
-18.8, loop 15.3, thdac 1.1 and the drawn cells' configuration 1.2. These spans add up to 194.8 minutes,
-more than the measured CPU time, because more runs than cores were active for part of the run, so each
-figure is an upper bound.
+run logs and the trip trials' own CPU seconds: switch 27.3 minutes, model 33.4, trip 31.5, opamp_trim 17.9,
+flow 6.0, loop 5.0, opamp_cal 4.8, thdac 0.9, logic 0.7, the planted faults of the switch's configuration
+13.1 and the drawn cells' configuration 1.5. These spans add up to more than the measured CPU time, because
+more runs than cores were active for most of the run, so each is an upper bound. The model bench's own count
+is 9.3, 8.7 and 9.2 CPU-minutes at tt, ss_cold and ff_hot, and the flow's 2.1.
 
 ## Error model
 
@@ -106,7 +109,7 @@ trims PT by the production rule at 27 C after a power-up at 27 C, powers up agai
 from -40 to 125 C, and reads every code's rising trip, and below 0 C also its falling trip, against the code
 table. The same draws with both op-amps left at code 0 give the error before calibration. The bench also runs
 the trip bench's power-up, production trim and rising trip of the 125 C code on transistors, and prints the
-model's nominal part less that trip as `agreement_125_c`. The trip noise is not estimated yet.
+model's nominal part less that trip as `agreement_125_c`.
 
 The model bench writes two tables in its run folder for the datasheet:
 
@@ -115,8 +118,8 @@ The model bench writes two tables in its run folder for the datasheet:
 | `trip_error.csv` | code, table_c, and the 3 sigma bounds of the error before (before_low_c, before_high_c) and after calibration (after_low_c, after_high_c), from the rising edge at 0 C and above and from both edges below |
 | `parts.csv` | code, table_c, and the rising error after calibration of each of the first five parts (part_1_c to part_5_c) |
 
-Figures of the model bench from `signoff sim signoff/lysen_trip.toml model --corner CORNER` runs of commit
-34e6ce1, from the model on the schematic's blocks, except the transistor trip in the agreement. The 3 sigma
+Figures of the model bench in the sign-off run of db20dd6 (see *Results*), from the model on the schematic's
+blocks, except the transistor trip in the agreement. The 3 sigma
 terms give the 125 C code's error with the power-up at 27 C or at -40 C, and with the spread of the threshold
 path (DAC, mirrors, ladder and PNPs) or of the op-amps alone.
 
@@ -131,7 +134,7 @@ path (DAC, mirrors, ladder and PNPs) or of the op-amps alone.
 | 3 sigma at the 125 C code, power-up at -40 C | 4.27 C | 4.28 C | 4.30 C | |
 | 3 sigma at the 125 C code, threshold path alone | 3.12 C | 3.13 C | 3.23 C | |
 | 3 sigma at the 125 C code, op-amps alone | 1.61 C | 1.64 C | 1.66 C | |
-| bench CPU time | 6.6 min | 7.8 min | 6.8 min | |
+| bench CPU time, its own count | 9.3 min | 8.7 min | 9.2 min | |
 
 The threshold path alone takes 3.1 to 3.2 C (3 sigma) at the 125 C code, where the budget gives the DAC and mirror
 mismatch 0.4 C, because the DAC currents move by about 0.8 % (1 sigma) against the core's drop and the 27 C
@@ -231,7 +234,7 @@ at tt and is written by `make table` from block simulations.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block (ptat_core, opamp, swap, thdac, ladder, outbuf), the front end `lysen_trip_afe.spice` and the top `lysen_trip.spice` with the search in d_cosim |
 | `rtl/cal_fsm.sv` | the calibration search |
-| `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac, and the logic bench (`logic.sh`) with its Verilator testbench `cal_fsm_bench.sv` and Icarus reset test `cal_fsm_reset.sv` |
+| `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac, noise (the trip noise for the datasheet, which no row uses, so `make datasheet` runs it), and the logic bench (`logic.sh`) with its Verilator testbench `cal_fsm_bench.sv` and Icarus reset test `cal_fsm_reset.sv` |
 | `flow/` | the flow bench `run.sh`, the stock flow's `config.mk` and `constraint.sdc` for the search, and `report.tcl`, which reads slack and violations from the finished flow |
 | `lysentrip/trip.py` | the trip bench, a command bench of the sign-off configuration |
 | `lysentrip/model.py`, `lysentrip/blocks.py` | the error model and the block simulations that it takes its parameters from, the model bench of the sign-off configuration |
@@ -271,7 +274,8 @@ plots from the last sign-off runs in `build/signoff/lysen_trip` and `build/signo
 OPAMP_RUN name other run folders). It names the runs' commit, HEAD unless COMMIT is given, after checking it
 against the inputs that each report lists, and the date of each report unless DATE is given. With SIM set it
 reads `signoff sim` folders, which have no report, takes COMMIT as given and marks the sheet as a draft. It
-stops without writing when a run, a file or a figure that it needs is missing. The test command, which CI runs, is
+stops without writing when a run, a file or a figure that it needs is missing. No row uses the noise bench,
+so the sign-off run leaves it out, and `make datasheet` first runs it at every corner in `build/noise`. The test command, which CI runs, is
 
 ```
 make test
