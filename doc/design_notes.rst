@@ -895,6 +895,24 @@ Crossings
    saturation. Neither is fixed, and both are in the pending list. centred_residual stays within 0.53 LSB
    and the DAC leakage within 0.0065 % at every crossing that ran.
 
+Trip noise at the comparator's threshold
+   The noise bench needs the comparator op-amp in its linear range at its threshold, with the whole front
+   end around it. Closing it as a follower on V_PTAT held the threshold, but the follower rang in a limit
+   cycle from about 18 us of a power-up transient at tt, as the calibration testbench's follower once did,
+   and the transient operating point crawled. A servo whose filter pole sat at about 0.2 uHz kept its loop out of
+   the noise band, but a transient operating point can't charge such a capacitor, so the servo never acted.
+   With a plain follower the DC methods found the core's state with no current, and source stepping found it
+   again with the follower's correction clamped. The bench now holds the comparator with the proportional
+   servo of the calibration testbench (gain 0.1, a 1 us pole) behind an ideal buffer, takes its operating
+   points from ngspice's own sequence, checks the core drop against its PTAT value, and recovers the
+   comparator's own open-loop gain from the closed loop's AC response and the servo's known transfer. The
+   input-referred noise from .noise does not depend on the loop. It is weighted by the comparator's
+   open-loop response, whose corner lies at 4, 3.5 and 10 Hz at tt, ss_cold and ff_hot, and integrated from
+   1 Hz. The sensitivity comes from a second operating point 1 C warmer (4.12, 5.14 and 3.33 mV/C). The
+   estimate is 0.022, 0.027 and 0.018 C rms (``signoff sim signoff/lysen_trip.toml noise``, schematic). A
+   decision in a trip trial takes hundreds of microseconds, over which the comparator integrates a wider
+   band than its corner, so the figure is a small-signal estimate and not a bound.
+
 Held-code figures for a statistic row
    signoff takes a statistic only from one value a sample, so a 3 sigma row on the six held-code residuals
    can't run. The testbench prints the six values for reading and the largest, with its sign, as the row's
