@@ -218,7 +218,7 @@ class Blocks:
     opamp_samples: list
 
 
-def simulate(setup, path_samples, opamp_samples, pool=None):
+def simulate(setup, path_samples, opamp_samples):
     """Every block at the corner: nominal, then the mismatch samples of the threshold path and of the op-amp,
     with seeds 1, 2 and so on."""
     seeds = list(range(1, max(path_samples, opamp_samples) + 1))
@@ -227,7 +227,6 @@ def simulate(setup, path_samples, opamp_samples, pool=None):
              for seed in seeds[:path_samples]]
     jobs += [(f"opamp_{seed}", run_opamp, sample_setup(setup, f"opamp_{seed}", seed), SAMPLE_TEMPERATURES)
              for seed in seeds[:opamp_samples]]
-    run = pool.map if pool else map
-    done = dict(zip([job[0] for job in jobs], run(lambda job: job[1](job[2], job[3], job[0]), jobs)))
+    done = {job[0]: job[1](job[2], job[3], job[0]) for job in jobs}
     return Blocks(setup.corner, done["path"], [done[f"path_{seed}"] for seed in seeds[:path_samples]],
                   done["opamp"], [done[f"opamp_{seed}"] for seed in seeds[:opamp_samples]])
