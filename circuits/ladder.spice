@@ -21,28 +21,28 @@ xp A EN_B B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 p
 
 * R_g, 18 1/4 core segments
 * The quarter segment keeps V_PTAT at the code table's with the DAC unit at a tenth of the core current.
-xfoot1 IFOOT foot1 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ core R_bias segment, so R_th tracks R_bias
-xfoot2 foot1 foot2 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot3 foot2 foot3 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot4 foot3 foot4 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot5 foot4 foot5 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot6 foot5 foot6 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot7 foot6 foot7 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot8 foot7 foot8 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot9 foot8 foot9 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot10 foot9 foot10 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot11 foot10 foot11 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot12 foot11 foot12 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot13 foot12 foot13 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot14 foot13 foot14 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot15 foot14 foot15 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot16 foot15 foot16 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot17 foot16 foot17 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xfoot18 foot17 foot18 VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xquarter1 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xquarter2 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xquarter3 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
-xquarter4 foot18 VSS VSS sky130_fd_pr__res_high_po_0p35 l=13.3
+xfoot1 IFOOT foot1 VSS res_segment $ R_bias's sixteen-fold segment, so R_th tracks and matches R_bias
+xfoot2 foot1 foot2 VSS res_segment
+xfoot3 foot2 foot3 VSS res_segment
+xfoot4 foot3 foot4 VSS res_segment
+xfoot5 foot4 foot5 VSS res_segment
+xfoot6 foot5 foot6 VSS res_segment
+xfoot7 foot6 foot7 VSS res_segment
+xfoot8 foot7 foot8 VSS res_segment
+xfoot9 foot8 foot9 VSS res_segment
+xfoot10 foot9 foot10 VSS res_segment
+xfoot11 foot10 foot11 VSS res_segment
+xfoot12 foot11 foot12 VSS res_segment
+xfoot13 foot12 foot13 VSS res_segment
+xfoot14 foot13 foot14 VSS res_segment
+xfoot15 foot14 foot15 VSS res_segment
+xfoot16 foot15 foot16 VSS res_segment
+xfoot17 foot16 foot17 VSS res_segment
+xfoot18 foot17 foot18 VSS res_segment
+xquarter1 foot18 VSS VSS res_segment
+xquarter2 foot18 VSS VSS res_segment
+xquarter3 foot18 VSS VSS res_segment
+xquarter4 foot18 VSS VSS res_segment
 
 * taps, tap0 is IFOOT and tap15 is ITH
 xstep1 tap1 IFOOT VSS ladder_step

@@ -12,10 +12,12 @@ xq8g VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8h VSS VSS e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * r_bias
-xrb1 VR rb1 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
-xrb2 rb1 rb2 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
-xrb3 rb2 rb3 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
-xrb4 rb3 e8 VSS sky130_fd_pr__res_high_po_0p35 l=13.3 $ four segments, about 53.8 kOhm
+* Sixteen-fold segments, as R_g's, so the two match within a quarter of the single segments' 0.47 and
+* 0.22 % (the kit's 2.06 % um body).
+xrb1 VR rb1 VSS res_segment $ four segments, 56.8 kOhm at 27 C
+xrb2 rb1 rb2 VSS res_segment
+xrb3 rb2 rb3 VSS res_segment
+xrb4 rb3 e8 VSS res_segment
 
 * decoupling of VBE
 * The comparator's input pair couples a code change's V_PTAT step onto VBE through about 2 pF of gate

@@ -402,7 +402,8 @@ Resistor tracking
    The ladder was first built from res_high_po_1p41 while R_bias uses res_high_po_0p35, so G drifted
    across the resistor corners, and a G error at the 125 C code is not removed by the 27 C trim. The ladder
    is now built from the core's own segment, with R_g as 19 segments in series and each tap step as 10 in
-   parallel, so that R_g is exactly 190 R_s and 19/4 of R_bias.
+   parallel, so that R_g is exactly 190 R_s and 19/4 of R_bias. R_bias and R_g now take each segment as
+   sixteen of the same device (*Gain match of the threshold path*).
 
 Swap and tap tree at ss_cold
    Standard-threshold transmission gates reached 470 kOhm at 0.80 V and 1.6 MOhm at 0.9 V at ss_cold,
@@ -638,7 +639,35 @@ DAC and mirror mismatch against the budget
    is 0.6 to 1 % of current between them, and 0.95 % for each res_high_po segment, so 0.47 % for R_bias of
    four segments against 0.22 % for R_g. The 27 C PTAT trim adds one voltage at every code, so a gain error
    epsilon of V_PTAT leaves epsilon (G(n) - G(n27)) Delta V_BE at code n, about 0.42 epsilon V or 130 epsilon
-   C at the 125 C code. This is not fixed, and the model's rows are in the pending list.
+   C at the 125 C code. *Gain match of the threshold path* has the attempts on it.
+
+Gain match of the threshold path
+   Three attempts were made on epsilon. The spread of the base current times R_g was read over 48 mismatch
+   samples at 27 C with scratch decks of the model's path blocks at tt (schematic). It was 0.77 % (1 sigma)
+   before. The core drop alone moves by 0.15 to 0.16 %, which is Q1 against Q8 (the kit gives each PNP
+   0.22 % of saturation current and 2.5 % of beta), so that part stays whatever the mirror and the
+   resistors do.
+
+   #. R_bias and R_g with every segment built from sixteen 0.35 um segments, four groups in series of four
+      in parallel (circuits/res_segment.spice), the same value at 16 times the area. The spread fell to
+      0.38 %. Wide res_high_po_1p41 segments of l=60.43, equal at 27 C, gave 0.35 %, but the tap steps'
+      narrow segment then moves against them by +2.4 to +2.7 % at ss and -2.4 to -2.7 % at ff (the kit's poly
+      CD acts on the narrow width four times as much), which would put a corner-dependent gain error on
+      the upper taps. The loop's phase margin at tt stayed at 61.4 deg (61.1 before), and the switch and trip
+      benches at tt read the same figures as before, at the same CPU. ``signoff sim
+      signoff/lysen_trip.toml model --corner tt`` then gave budget_125_path_c 1.53 C (was 3.12) and
+      trip_error_c -3.01 to 2.19 C (was -4.30 to 3.04), with budget_m40_path_c 1.01 C (was 1.76). This is
+      kept.
+   #. With the wide segments, every core and DAC unit device at W=2 L=8 for W=1 L=4, four times the area at the same
+      W/L. The spread fell to 0.26 %, but the loop's phase margin at tt fell to 34.9 deg (``signoff sim
+      signoff/lysen_trip.toml loop --corner tt``), because the units' gates, about 2,800 um2 before, load VG,
+      the biasing op-amp's output, and move its output pole in. Not kept.
+   #. The unit devices at W=1.41 L=5.66, twice the area. The spread was 0.29 % and the phase margin 47.3 deg.
+      Not kept.
+
+   The mirror part of epsilon, about 0.29 % after the first attempt, needs unit gate area on VG. The
+   biasing op-amp's output stage sets how much VG can carry, so the next gain in the mirror comes with the
+   rebuilt op-amp and its loop, where the VG load is a design input.
 
 Layout of the op-amp
 --------------------

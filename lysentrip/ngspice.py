@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-LEAF_CELLS = ["ptat_core", "opamp", "swap", "thdac", "ladder", "outbuf"]
+LEAF_CELLS = ["ptat_core", "opamp", "swap", "thdac", "ladder", "outbuf", "res_segment"]
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|could not find a valid modelname|unknown subckt|doAnalyses: iteration limit",
                    re.I | re.M)

@@ -232,7 +232,7 @@ at tt and is written by `make table` from block simulations.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block (ptat_core, opamp, swap, thdac, ladder, outbuf), the front end `lysen_trip_afe.spice` and the top `lysen_trip.spice` with the search in d_cosim |
+| `circuits/` | one SPICE subcircuit a block (ptat_core, opamp, swap, thdac, ladder, outbuf, and res_segment, the sixteen-fold resistor segment of R_bias and R_g), the front end `lysen_trip_afe.spice` and the top `lysen_trip.spice` with the search in d_cosim |
 | `rtl/cal_fsm.sv` | the calibration search |
 | `benches/` | ngspice testbenches: switch, opamp_cal, opamp_trim, loop, thdac, noise (the trip noise for the datasheet, which no row uses, so `make datasheet` runs it), and the logic bench (`logic.sh`) with its Verilator testbench `cal_fsm_bench.sv` and Icarus reset test `cal_fsm_reset.sv` |
 | `flow/` | the flow bench `run.sh`, the stock flow's `config.mk` and `constraint.sdc` for the search, and `report.tcl`, which reads slack and violations from the finished flow |
