@@ -23,7 +23,7 @@ polarity of their own output, one biasing the PTAT core while the other is searc
 
 ## Results
 
-Figures of the sign-off run that .ci/run made on a clean clone of commit db20dd6 on 2026-12-25, with an
+Figures of the sign-off run that .ci/run made on a clean clone of commit a3e1df0 on 2026-12-25, with an
 empty HOME. The columns tt, ss_cold and ff_hot give the least and the greatest value that the benches printed
 at each corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch samples they
 are the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where and Sign-off are
@@ -40,27 +40,27 @@ The logic and flow rows come from the RTL and from the routed standard-cell netl
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 |  |  | 0 | tt ramp_us=1 | met on the schematic |
 | function | at most 0 | 0 | 0 | 0 | 0 | tt ramp_us=1 | met on the schematic |
-| residual_offset | at least -0.15, at most 0.15 mV | 0.02229 to 0.02691 | -0.05508 to -0.04671 | 0.006365 to 0.007508 | -0.055084 mV | ss_cold ramp_us=1 | met on the schematic |
+| residual_offset | at least -0.15, at most 0.15 mV | 0.02229 to 0.02661 | -0.05508 to -0.04799 | 0.006392 to 0.007508 | -0.055084 mV | ss_cold ramp_us=1 | met on the schematic |
 | residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.01468 to 0.07866 | -0.08454 to 0.09782 | -0.1343 to 0.07359 | -0.13429 mV | ff_hot sample 13 | met on the schematic |
 | rdy_time | at most 400 us | 240.6 to 264.1 | 245 to 264 | 235.5 to 264.1 | 264.12 us | ff_hot ramp_us=1 | met on the schematic |
 | supply_current | at most 20 uA | 18.68 to 18.68 |  |  | 18.682 uA | tt ramp_us=100 | met on the schematic |
-| core_start | at most 100 us | 0 to 8.997 | 0 to 11.96 | 0 to 8.284 | 11.96 us | ss_cold ramp_us=1 | met on the schematic |
-| loop_phase_margin | at least 60 deg | 61.09 | 66.92 | 79.57 | 61.088 deg | tt | met on the schematic |
-| loop_gain_margin | at least 10 dB | 50.2 | 19.65 | 50.15 | 19.647 dB | ss_cold | met on the schematic |
-| trip_125 | at least -2, at most 2 C | -0.7218 | -0.6316 | -1.232 | -1.2324 C | ff_hot | met on the schematic |
-| trip_m40 | at least -2.5, at most 2.5 C | 0.6475 to 1.021 | 0.5755 to 0.944 | 0.6357 to 1.012 | 1.0209 C | tt | met on the schematic |
-| supply_shift | at least -0.3, at most 0.3 C | 0.0054 | 0.0033 | 0.0128 | 0.0128 C | ff_hot | met on the schematic |
-| hysteresis_125 | at least 0.5, at most 2 C | 1.088 | 1.118 | 1.046 | 1.0462 C | ff_hot | met on the schematic |
-| trip_error_model | at least -1.5, at most 1.5 C | -4.302 to 3.036 | -4.259 to 3.133 | -4.672 to 2.835 | -4.6722 C | ff_hot | missed on the schematic |
-| trip_error_model_cold | at least -2, at most 2 C | -2.539 to 4.466 | -2.598 to 4.374 | -2.454 to 4.677 | 4.6774 C | ff_hot | missed on the schematic |
-| trip_error_stretch | at least -0.75, at most 0.75 C | -4.302 to 3.036 | -4.259 to 3.133 | -4.672 to 2.835 | -4.6722 C | ff_hot | missed on the schematic (stretch) |
-| model_agreement | at least -0.5, at most 0.5 C | 0.0346 | 0.0506 | 0.2939 | 0.2939 C | ff_hot | met on the schematic |
+| core_start | at most 100 us | 0 to 9.056 | 0 to 11.97 | 0 to 8.233 | 11.966 us | ss_cold ramp_us=1 | met on the schematic |
+| loop_phase_margin | at least 60 deg | 61.36 | 67.14 | 79.48 | 61.361 deg | tt | met on the schematic |
+| loop_gain_margin | at least 10 dB | 50.2 | 23.9 | 50.15 | 23.902 dB | ss_cold | met on the schematic |
+| trip_125 | at least -2, at most 2 C | -0.7216 | -0.6314 | -1.232 | -1.2324 C | ff_hot | met on the schematic |
+| trip_m40 | at least -2.5, at most 2.5 C | 0.6474 to 1.021 | 0.5755 to 0.9438 | 0.6357 to 1.012 | 1.0209 C | tt | met on the schematic |
+| supply_shift | at least -0.3, at most 0.3 C | 0.0056 | 0.003 | 0.0128 | 0.0128 C | ff_hot | met on the schematic |
+| hysteresis_125 | at least 0.5, at most 2 C | 1.088 | 1.119 | 1.046 | 1.0462 C | ff_hot | met on the schematic |
+| trip_error_model | at least -1.5, at most 1.5 C | -3.01 to 2.212 | -2.959 to 2.155 | -3.326 to 2.481 | -3.326 C | ff_hot | missed on the schematic |
+| trip_error_model_cold | at least -2, at most 2 C | -2.195 to 4.141 | -2.264 to 4.034 | -2.142 to 4.363 | 4.3631 C | ff_hot | missed on the schematic |
+| trip_error_stretch | at least -0.75, at most 0.75 C | -3.01 to 2.212 | -2.959 to 2.155 | -3.326 to 2.481 | -3.326 C | ff_hot | missed on the schematic (stretch) |
+| model_agreement | at least -0.5, at most 0.5 C | 0.0299 | 0.0461 | 0.2905 | 0.2905 C | ff_hot | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | tt | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | tt | met |
 | flow_setup_slack | at least 0 ns | 4.104 |  |  | 4.104 ns | tt | met |
 | flow_hold_slack | at least 0 ns | 0.11 |  |  | 0.11 ns | tt | met |
 | flow_violations | at most 0 | 0 |  |  | 0 | tt | met |
-| code_step | at most 1 C | 0.8345 |  |  | 0.8345 C | tt | met on the schematic |
+| code_step | at most 1 C | 0.8346 |  |  | 0.8346 C | tt | met on the schematic |
 | untrimmed_offset | at least -3, at most 3 mV | -3.11 to 2.478 | -3.373 to 2.793 | -3.262 to 2.026 | -3.3726 mV | ss_cold, 3sigma of 16 samples | missed on the schematic |
 | trim_step_error | at least -0.3, at most 0.3 LSB | -4.105 to 4.999 | -7.416 to 6.122 | -3.412 to 4.208 | -7.4161 LSB | ss_cold, 3sigma of 16 samples | missed on the schematic |
 | decision | at least 1 | 1 | 1 | 1 | 1 | tt sample 1 | met on the schematic |
@@ -69,7 +69,7 @@ The logic and flow rows come from the RTL and from the routed standard-cell netl
 | dac_leakage | at least -0.02, at most 0.02 % | 0.001403 | 0.001783 | 0.00612 | 0.0061196 % | ff_hot | met on the schematic |
 | por_edges | at least 1, at most 1 | 1 | 1 | 1 | 1 | tt ramp_us=1 | met on the schematic |
 | centred_residual | at least -0.6, at most 0.6 LSB | -0.3902 to 0.4248 | -0.4054 to 0.462 | -0.3639 to 0.4103 | 0.462 LSB | ss_cold | met on the schematic |
-| core_shift | at most 0.1 % | 2.618e-05 to 2.766e-05 | 0.0001501 to 0.0001503 | 0.01775 to 0.01775 | 0.017755 % | ff_hot ramp_us=1 | met on the schematic |
+| core_shift | at most 0.1 % | 2.509e-05 to 2.628e-05 | 0.0001493 to 0.0001548 | 0.01775 | 0.017755 % | ff_hot ramp_us=1 | met on the schematic |
 | source_headroom | at least 100 mV | 203.2 | 106.4 | 216.3 | 106.39 mV | ss_cold | met on the schematic |
 
 The drawn op-amp and swap (`signoff/opamp.toml`): DRC with no violation, LVS matched, capacitance
@@ -81,19 +81,19 @@ the swap extracted (extracted layout):
 | residual_offset | at least -0.15, at most 0.15 mV | 0.01743 | -0.06361 | -0.00258 | -0.063612 mV | ss_cold | met |
 
 The switch testbench also prints the settling after a code change (`code_settle_us`: 4.1, 8.2 and 8.9 us at
-tt, ss_cold and ff_hot) and the core's largest excursion after a code change (`code_kick_pct`: 23.4, 40.0
-and 6.9 %). The trip rows come from the trip bench, which finds each edge from the comparator input on its
+tt, ss_cold and ff_hot) and the core's largest excursion after a code change (`code_kick_pct`: 23.3, 40.0
+and 6.8 %). The trip rows come from the trip bench, which finds each edge from the comparator input on its
 own branch against the comparator op-amp's threshold read in the loop at the same temperature and supply
 (see the design notes, *Slow comparator in a transient trial*). The trip noise, an estimate from .noise, is
 given in the datasheet.
 
-The whole CI run took 19.2 minutes of wall time on 8 cores and 119.6 CPU-minutes (user 116.4, system 3.1),
+The whole CI run took 20.3 minutes of wall time on 8 cores and 128.4 CPU-minutes (user 125.1, system 3.3),
 against 45 minutes and 200 CPU-minutes. `doc/bench_times.py` gives each bench's time from the spans of its
-run logs and the trip trials' own CPU seconds: switch 27.3 minutes, model 33.4, trip 31.5, opamp_trim 17.9,
-flow 6.0, loop 5.0, opamp_cal 4.8, thdac 0.9, logic 0.7, the planted faults of the switch's configuration
-13.1 and the drawn cells' configuration 1.5. These spans add up to more than the measured CPU time, because
+run logs and the trip trials' own CPU seconds: model 37.5 minutes, trip 35.2, switch 31.1, opamp_trim 18.9,
+flow 5.9, opamp_cal 4.7, loop 4.6, thdac 1.2, logic 0.6, the planted faults of the switch's configuration
+12.9 and the drawn cells' configuration 1.4. These spans add up to more than the measured CPU time, because
 more runs than cores were active for most of the run, so each is an upper bound. The model bench's own count
-is 9.3, 8.7 and 9.2 CPU-minutes at tt, ss_cold and ff_hot, and the flow's 2.1.
+is 10.2, 9.6 and 10.3 CPU-minutes at tt, ss_cold and ff_hot, and the flow's 2.1.
 
 ## Error model
 
@@ -118,30 +118,32 @@ The model bench writes two tables in its run folder for the datasheet:
 | `trip_error.csv` | code, table_c, and the 3 sigma bounds of the error before (before_low_c, before_high_c) and after calibration (after_low_c, after_high_c), from the rising edge at 0 C and above and from both edges below |
 | `parts.csv` | code, table_c, and the rising error after calibration of each of the first five parts (part_1_c to part_5_c) |
 
-Figures of the model bench in the sign-off run of db20dd6 (see *Results*), from the model on the schematic's
+Figures of the model bench in the sign-off run of a3e1df0 (see *Results*), from the model on the schematic's
 blocks, except the transistor trip in the agreement. The 3 sigma
 terms give the 125 C code's error with the power-up at 27 C or at -40 C, and with the spread of the threshold
 path (DAC, mirrors, ladder and PNPs) or of the op-amps alone.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| trip_error_c (codes 0 to 125 C) | -4.30 to 3.04 C | -4.26 to 3.13 C | -4.67 to 2.84 C | trip_error_model, ±1.5 C, missed |
-| trip_error_cold_c (codes -40 to 0 C) | -2.54 to 4.47 C | -2.60 to 4.37 C | -2.45 to 4.68 C | trip_error_model_cold, ±2 C, missed |
-| trip_error_uncal_c (codes 0 to 125 C, before calibration) | -9.30 to 8.60 C | -9.21 to 8.61 C | -9.53 to 8.19 C | none |
-| agreement_125_c | 0.035 C | 0.051 C | 0.294 C | model_agreement, ±0.5 C, met |
-| code_step_c | 0.834 C | 0.835 C | 0.831 C | code_step, at most 1 C at tt, met |
-| 3 sigma at the 125 C code, power-up at 27 C | 3.41 C | 3.43 C | 3.47 C | |
-| 3 sigma at the 125 C code, power-up at -40 C | 4.27 C | 4.28 C | 4.30 C | |
-| 3 sigma at the 125 C code, threshold path alone | 3.12 C | 3.13 C | 3.23 C | |
+| trip_error_c (codes 0 to 125 C) | -3.01 to 2.21 C | -2.96 to 2.16 C | -3.33 to 2.48 C | trip_error_model, ±1.5 C, missed |
+| trip_error_cold_c (codes -40 to 0 C) | -2.19 to 4.14 C | -2.26 to 4.03 C | -2.14 to 4.36 C | trip_error_model_cold, ±2 C, missed |
+| trip_error_uncal_c (codes 0 to 125 C, before calibration) | -9.06 to 8.38 C | -8.96 to 8.36 C | -9.27 to 7.97 C | none |
+| agreement_125_c | 0.030 C | 0.046 C | 0.291 C | model_agreement, ±0.5 C, met |
+| code_step_c | 0.835 C | 0.835 C | 0.831 C | code_step, at most 1 C at tt, met |
+| 3 sigma at the 125 C code, power-up at 27 C | 2.07 C | 2.11 C | 2.06 C | |
+| 3 sigma at the 125 C code, power-up at -40 C | 3.31 C | 3.34 C | 3.28 C | |
+| 3 sigma at the 125 C code, threshold path alone | 1.53 C | 1.53 C | 1.61 C | |
 | 3 sigma at the 125 C code, op-amps alone | 1.61 C | 1.64 C | 1.66 C | |
-| bench CPU time, its own count | 9.3 min | 8.7 min | 9.2 min | |
+| bench CPU time, its own count | 10.2 min | 9.6 min | 10.3 min | |
 
-The threshold path alone takes 3.1 to 3.2 C (3 sigma) at the 125 C code, where the budget gives the DAC and mirror
-mismatch 0.4 C, because the DAC currents move by about 0.8 % (1 sigma) against the core's drop and the 27 C
-trim can't take out a gain error (see the design notes, *DAC and mirror mismatch against the budget*). The
-model's nominal part lies -0.76 to 1.39 C from the committed code table over -40 to 125 C at tt, and -0.69 C
-and 0.69 to 1.06 C at the 125 C and -40 C codes, where the trip bench reads -0.72 C and 0.65 to 1.02 C on
-transistors, so much of the mean error is the stale table's.
+At the 125 C code the threshold path and the op-amps take about equal shares. The threshold path's part is a
+gain error of V_PTAT against Delta V_BE that the 27 C trim can't take out: the DAC currents times R_g move by
+about 0.31 % (1 sigma) against 0.77 % before R_bias and R_g were built from sixteen-fold segments, and what is
+left is the mirror of the DAC units against the core's sources and Q1 against Q8 (see the design notes, *Gain
+match of the threshold path*). The op-amps' part is the held-code drift of the biasing op-amp. The model's
+nominal part lies -0.77 to 1.39 C from the committed code table over -40 to 125 C at tt, and -0.69 C and 0.69
+to 1.06 C at the 125 C and -40 C codes, where the trip bench reads -0.72 C and 0.65 to 1.02 C on transistors,
+so much of the mean error is the stale table's.
 
 ## Layout
 
