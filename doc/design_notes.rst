@@ -644,9 +644,9 @@ DAC and mirror mismatch against the budget
 Gain match of the threshold path
    Three attempts were made on epsilon. The spread of the base current times R_g was read over 48 mismatch
    samples at 27 C with scratch decks of the model's path blocks at tt (schematic). It was 0.77 % (1 sigma)
-   before. The core drop alone moves by 0.15 to 0.16 %, which is Q1 against Q8 (the kit gives each PNP
-   0.22 % of saturation current and 2.5 % of beta), so that part stays whatever the mirror and the
-   resistors do.
+   before. The core drop alone moves by 0.13 to 0.21 % in these runs (0.16 to 0.17 % over the model bench's
+   sixteen samples in the sign-off run of a3e1df0), which is Q1 against Q8 (the kit gives each PNP 0.22 % of
+   saturation current and 2.5 % of beta), so that part stays whatever the mirror and the resistors do.
 
    #. R_bias and R_g with every segment built from sixteen 0.35 um segments, four groups in series of four
       in parallel (circuits/res_segment.spice), the same value at 16 times the area. The spread fell to
@@ -658,10 +658,10 @@ Gain match of the threshold path
       signoff/lysen_trip.toml model --corner tt`` then gave budget_125_path_c 1.53 C (was 3.12) and
       trip_error_c -3.01 to 2.19 C (was -4.30 to 3.04), with budget_m40_path_c 1.01 C (was 1.76). This is
       kept.
-   #. With the wide segments, every core and DAC unit device at W=2 L=8 for W=1 L=4, four times the area at the same
-      W/L. The spread fell to 0.26 %, but the loop's phase margin at tt fell to 34.9 deg (``signoff sim
-      signoff/lysen_trip.toml loop --corner tt``), because the units' gates, about 2,800 um2 before, load VG,
-      the biasing op-amp's output, and move its output pole in. Not kept.
+   #. With the wide segments, every core and DAC unit device at W=2 L=8 for W=1 L=4, four times the area at
+      the same W/L. The spread fell to 0.26 %, but the loop's phase margin at tt fell to 34.9 deg (``signoff
+      sim signoff/lysen_trip.toml loop --corner tt``), because the units' gates, about 2,800 um2 before, load
+      VG, the biasing op-amp's output, and move its output pole in. Not kept.
    #. The unit devices at W=1.41 L=5.66, twice the area. The spread was 0.29 % and the phase margin 47.3 deg.
       Not kept.
 

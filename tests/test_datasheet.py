@@ -198,7 +198,6 @@ def test_model_quotes(tmp_path):
     assert "no separate figure for a power-up at 27 C" in sheet.quotes[0]
     assert sheet.quotes[1].endswith("-9.00 to 8.00 C for codes 0 to 125 C and -10.00 to 9.00 C from -40 to 0 C at tt.")
     assert "trip_error" in sheet.plots
-    assert "trip_error" in sheet.plots
 
 
 def test_noise_quote(tmp_path):
