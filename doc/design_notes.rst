@@ -669,6 +669,11 @@ Gain match of the threshold path
    biasing op-amp's output stage sets how much VG can carry, so the next gain in the mirror comes with the
    rebuilt op-amp and its loop, where the VG load is a design input.
 
+Copies of a resistor made with m
+   A first build of the sixteen-fold segment put m=4 on each kit resistor. With the sign-off headers' models,
+   where the width's subcircuit calls a second one, ngspice dropped the m without a word, and R_bias came
+   out four times its value (V_BE of Q1 36 mV lower at the balance). The segment repeats its instances.
+
 Layout of the op-amp
 --------------------
 
