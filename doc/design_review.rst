@@ -259,8 +259,8 @@ quotes its own runs as well.
        resistor for the lower second-stage gm
      - the op-amp's operating point in opamp_trim and the loop bench, and gain_bias_db in opamp_cal
      - open in the product. The rebuilt stage puts an lvt follower before the driver, with 0.27 and 0.10 V
-       of margin at ff_hot and ss_cold, and reads 86.6 dB in the biasing position at tt (nominal sample,
-       schematic)
+       of margin at ff_hot and ss_cold (operating point of the trim testbench), and reads 86.6 dB in the
+       biasing position at tt (nominal sample, schematic)
    * - DR27
      - a high-gain first stage rests at a rail after the opposite full-scale trial and misses the 8 us
        decision
