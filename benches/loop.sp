@@ -50,9 +50,13 @@ set num_threads=1
 let high = @vsupply[dc]
 set high = $&high
 
-* Codes far below the die leave the comparator's pair across its input, where it couples V_PTAT, which
-* follows VG, onto VBE. TH 311 (about -10 C) is the worst code at ss_cold.
+* TH 311 (about -10 C) puts the threshold 15 to 50 C above a cold die, where the comparator's input pair
+* couples V_PTAT, which follows VG, most strongly onto VBE.
+* Each analysis solves its own operating point, so each starts from a reset circuit, as the checked one
+* does. Started from an earlier solution, the AC analyses fell back to a 10 us transient and could end
+* at another state from the one checked here.
 foreach code 128 311
+  reset
   foreach bit 8 7 6 5 4 3 2 1 0
     let level = $high*(floor($code/2^$bit) % 2)
     alter vth$bit dc = $&level
@@ -90,6 +94,7 @@ foreach code 128 311
     echo "error: the operating point has not settled, OUT is not at VG"
     quit 1
   end
+  set op_plot = $curplot
 
   * headroom of the sources on VG and VC, at threshold code 128
   if $code = 128
@@ -107,14 +112,37 @@ foreach code 128 311
     echo "source_headroom_mv = $&source_headroom_mv"
   end
 
-  alter @vinj[acmag] = 1
-  alter @iinj[acmag] = 0
-  ac dec 20 1 1g
-  set voltage_plot = $curplot
-  alter @vinj[acmag] = 0
-  alter @iinj[acmag] = 1
-  ac dec 20 1 1g
-  set current_plot = $curplot
+  * voltage injection, then current injection
+  foreach injection 1 2
+    reset
+    option keepopinfo
+    foreach bit 8 7 6 5 4 3 2 1 0
+      let level = $high*(floor($code/2^$bit) % 2)
+      alter vth$bit dc = $&level
+    end
+    let voltage_mag = 2 - $injection
+    let current_mag = $injection - 1
+    alter @vinj[acmag] = $&voltage_mag
+    alter @iinj[acmag] = $&current_mag
+    ac dec 20 1 1g
+    set ac_plot = $curplot
+
+    * the AC analysis's own operating point, kept in the plot before it
+    setplot previous
+    foreach node vbe vr vg vc out vptat aout
+      let moved_uv = 1e6*abs(v($node) - {$op_plot}.v($node))
+      if moved_uv > 1
+        echo "error: the AC analysis linearises around another operating point, $node moved by $&moved_uv uV"
+        quit 1
+      end
+    end
+    setplot $ac_plot
+    if $injection = 1
+      set voltage_plot = $ac_plot
+    else
+      set current_plot = $ac_plot
+    end
+  end
 
   * voltage and current ratios, then T = (Tv Ti - 1) / (Tv + Ti + 2)
   let tv = -{$voltage_plot}.v(out)/{$voltage_plot}.v(gate)

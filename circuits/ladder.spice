@@ -105,4 +105,8 @@ xodd3_1 level2_3 level3_1 TH2 th2_b VDD VSS ladder_gate
 xeven4_0 level3_0 VPTAT th3_b TH3 VDD VSS ladder_gate
 xodd4_0 level3_1 VPTAT TH3 th3_b VDD VSS ladder_gate
 
+* decoupling of VPTAT
+* The comparator's input pair couples V_PTAT onto VBE, and V_PTAT follows VG through the DAC, so a
+* second path closed around the core loop and took its margin at codes far above the die.
+xcvptat VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF on the ladder's 0.3 MOhm, a pole near 100 kHz, below the loop's crossing
 .ends ladder

@@ -555,6 +555,35 @@ Core kick on a large code change
    signoff/lysen_trip.toml switch --corner tt`` and ``--corner ss_cold`` on the schematic. The kick is
    reduced, not removed, and RDY is not affected.
 
+Core loop margin at cold codes
+   The comparing op-amp's input pair couples V_PTAT onto VBE, and V_PTAT follows VG through the DAC and the
+   ladder, so a second path ran from the biasing op-amp's output back to its own input. It is strongest
+   with HOT low and the threshold 15 to 50 C above the die. At ss_cold the loop testbench read 56.3 deg and
+   10.0 dB at TH 311 (about -10 C) against 60 deg and 10 dB, 56.3 to 61.4 deg from TH 200 to 350, and
+   9.97 dB at TH 290. Three circuits were tried:
+
+   ========================================== =============================== ===============================
+   Circuit                                    Loop testbench, least margin at Switch testbench, ss_cold,
+                                              ss_cold                         1 us ramp
+   ========================================== =============================== ===============================
+   VBE capacitor of 20 pF in place of 5 pF    81.6 deg, 50.4 dB               core_start_us 75.9 against 12.0
+   VBE capacitor of 40 pF                     not run                         the core never came within 10 %
+                                                                              before the first swap
+   5 pF MIM capacitor on VPTAT, kept          90.9 deg, 50.3 dB               core_start_us 12.0
+   ========================================== =============================== ===============================
+
+   A larger VBE capacitor slows the core's start. The capacitor on VPTAT holds V_PTAT still near the loop's
+   crossing and leaves the core alone. With it the least margin is 84.0 deg at tt and 80.0 deg at ff_hot,
+   and every gain margin is 50.1 dB or more, over 14 codes from 0 to 511 at tt, 12 at ss_cold and 6 at
+   ff_hot, which hold HOT low and high at each corner. V_PTAT now settles more slowly after a code change,
+   so the switch testbench's code_settle_us on a 1 us ramp is 6.8, 8.6 and 13.7 us at tt, ss_cold and
+   ff_hot, and its code_kick_pct falls to 15.0, 21.2 and 3.1 %. The loop figures come from copies of the
+   loop testbench's deck with other codes in its list, and the switch figures from ``signoff sim
+   signoff/lysen_trip.toml switch --corner C --at ramp_us=1``, all on the schematic. With the extracted
+   op-amp and swap in place of their schematics, the same copies give 64.7 to 76.5 deg and at least 51.8 dB
+   at TH 128 and 311 at tt and ss_cold and at TH 0 and 311 at ff_hot, against 12.1 deg and 1.9 dB at
+   ss_cold and TH 311 without the capacitor.
+
 Source headroom
    The unit sources on VG and the cascodes on VC sat 9 to 41 mV below saturation at every corner in the
    loop testbench's operating point, because VC stood about 0.35 V below VDD minus the unit's drain swing.
@@ -970,6 +999,15 @@ Loop margin read around an unsettled point
    that the switch's search leaves at tt, ss_cold and ff_hot without mismatch, because the earlier code
    129 held VR 0.28 mV off VBE at tt. The figures come from ``signoff sim`` of the loop testbench at each
    corner on the schematic.
+
+AC operating points of the loop testbench
+   ngspice solves a new operating point before each AC analysis. Started from the previous solution, the
+   two AC analyses failed Newton, gmin and source stepping and fell back to a 10 us transient, while the
+   checked operating point had converged by source stepping from the fresh circuit. With a 20 pF VBE
+   capacitor at ss_cold and TH 290 the transient had not settled, and the loop gain at 1 Hz read 47 dB
+   against 92 dB. The testbench now resets the circuit before the operating point and before each AC
+   analysis, so that all three start alike, and fails when the AC analysis's own operating point, kept
+   with keepopinfo, lies more than 1 uV from the checked one at VBE, VR, VG, VC, OUT, VPTAT or AOUT.
 
 Crossings
    ``make crossings`` ran loop, opamp_trim and thdac once at eight crossings on 2026-12-24, from the tree of
