@@ -111,6 +111,7 @@ class Trial:
     toggled: bool
     reading: float
     state: dict = field(repr=False)
+    settled: bool = True
 
 
 class Trials:
@@ -157,7 +158,7 @@ class Trials:
                           f"{int(toggled)},{reading[-1] * 1e3:.5f},{drift * 1e6:.2f},"
                           f"{time.process_time() - started:.1f}\n")
         self.record.flush()
-        return Trial(hot[-1], toggled, reading[-1], self.session.final_values())
+        return Trial(hot[-1], toggled, reading[-1], self.session.final_values(), drift <= SETTLED_V)
 
 
 def threshold(trials, state, code, pt, vdd, temperature):
@@ -191,9 +192,15 @@ class Branch:
 
 
 def start_branch(trials, state, temperatures, code, pt, vdd, level):
-    """A branch settled at the first of the temperatures whose trial ends on the wanted level."""
+    """A branch settled at the first of the temperatures whose trial ends on the wanted level.
+
+    A start that turns HOT over can end before its input has settled, and at ff_hot a branch started from
+    there left its level on the next trial. A start that has not settled runs once more from its own end.
+    """
     for temperature in temperatures:
         result = trials.run(state, temperature, code, pt, vdd, START)
+        if result.hot == level and not result.settled:
+            result = trials.run(result.state, temperature, code, pt, vdd, START)
         if result.hot == level:
             branch = Branch(trials, code, pt, vdd, level, result.state)
             branch.seen[round(temperature, 6)] = (True, result.reading)
