@@ -577,7 +577,9 @@ Core loop margin at cold codes
    and every gain margin is 50.1 dB or more, over 14 codes from 0 to 511 at tt, 12 at ss_cold and 6 at
    ff_hot, which hold HOT low and high at each corner. V_PTAT now settles more slowly after a code change,
    so the switch testbench's code_settle_us on a 1 us ramp is 6.8, 8.6 and 13.7 us at tt, ss_cold and
-   ff_hot, and its code_kick_pct falls to 15.0, 21.2 and 3.1 %. The loop figures come from copies of the
+   ff_hot, and its code_kick_pct falls to 15.0, 21.2 and 3.1 %. In the waveform at ff_hot, when TH returns
+   from 511 to the 135 C code, V_PTAT comes within 1 % of its final 0.462 V after 9.9 us, 27 mV below VBE,
+   and HOT falls at 13.7 us. The loop figures come from copies of the
    loop testbench's deck with other codes in its list, and the switch figures from ``signoff sim
    signoff/lysen_trip.toml switch --corner C --at ramp_us=1``, all on the schematic. With the extracted
    op-amp and swap in place of their schematics, the same copies give 64.7 to 76.5 deg and at least 51.8 dB
@@ -656,6 +658,14 @@ Trials that start high
    state at 3 C below the 125 C edge stayed high because the input was only 0.8 mV past the falling
    threshold. Each chain starts from the last state of the PT search with HOT low, and a branch that does
    not start on its level is started again 8 and 12 C further away.
+
+Unsettled branch starts
+   With V_PTAT decoupled, the first trial of the 1.7 V branch at ff_hot turned HOT over and back within its
+   60 us and ended with its input still moving by 3.37 mV over the last quarter. The branch started from
+   that state, and every trial near the edge then left HOT low, so no pair 0.01 C apart bracketed the edge
+   and the trip bench failed at ff_hot. A branch start that has not settled now runs once more from its own
+   end state. ``signoff sim signoff/lysen_trip.toml trip --corner C`` then meets every trip row at tt,
+   ss_cold and ff_hot with 43, 35 and 37 trials (schematic).
 
 Supply shift at ff_hot
    The rising trip of the 125 C code moves 0.371 C from 1.7 to 1.9 V at ff_hot, 0.291 C at tt and 0.279 C
@@ -1010,9 +1020,9 @@ AC operating points of the loop testbench
    with keepopinfo, lies more than 1 uV from the checked one at VBE, VR, VG, VC, OUT, VPTAT or AOUT.
 
 Crossings
-   ``make crossings`` ran loop, opamp_trim and thdac once at eight crossings on 2026-12-24, from the tree of
-   commit 20b74e2 (the last two crossings already used the cheaper opamp_trim deck, whose figures are the
-   same). Every figure is from the schematic without mismatch.
+   ``python3 -m lysentrip.crossings --workers 5`` (``make crossings`` with five workers) ran loop,
+   opamp_trim and thdac once at eight crossings on 2026-12-25, from the tree of commit 8cc90cd. The loop
+   testbench reads TH 128 and TH 311, in that order. Every figure is from the schematic without mismatch.
 
    .. list-table::
       :header-rows: 1
@@ -1022,42 +1032,45 @@ Crossings
         - opamp_trim
         - thdac
       * - ss, -40 C, 1.9 V, high R and C
-        - core 41.54 mV (42.26 expected), PM 72.8 deg, GM 14.3 dB
-        - untrimmed -0.109 mV, decision 1
-        - leakage 0.0029 %
+        - core 42.28 mV (42.26 expected), PM 92.5 and 90.9 deg, GM 50.3 dB
+        - untrimmed -0.092 mV, decision 1
+        - leakage 0.0026 %
       * - ff, 125 C, 1.7 V, low R and C
-        - core 69.63 mV (72.16), VR - VBE -2.65 mV, PM 89.8 deg, GM 54.0 dB
-        - untrimmed -0.377 mV, decision 1
-        - leakage 0.0064 %
+        - core 72.52 mV (72.16), VR - VBE 0.23 mV, PM 80.4 and 80.2 deg, GM 50.0 dB
+        - untrimmed -0.461 mV, decision 1
+        - leakage 0.0060 %
       * - sf, -40 C, 1.8 V
-        - core 41.99 mV, PM 73.5 deg, GM 15.2 dB
-        - untrimmed -0.078 mV, decision 1
-        - leakage 0.0022 %
+        - core 42.15 mV, PM 86.5 and 84.2 deg, GM 50.4 dB
+        - untrimmed -0.056 mV, decision 1
+        - leakage 0.0020 %
       * - sf, 125 C, 1.8 V
-        - core 72.22 mV, PM 86.1 deg, GM 49.9 dB
-        - untrimmed -0.156 mV, decision 1
-        - leakage 0.0065 %
+        - core 72.26 mV, PM 81.4 and 81.1 deg, GM 50.4 dB
+        - untrimmed -0.172 mV, decision 1
+        - fails its range check: the largest code gives 2.95 times the base current, V_PTAT 1.51 V
       * - fs, -40 C, 1.8 V
-        - fails its check: core 39.38 mV (42.26), VR - VBE -3.34 mV
-        - untrimmed -0.120 mV, decision 1
-        - leakage 0.0022 %
+        - fails its check: OUT 38 uV from VG at TH 128, with the core at 42.30 mV
+        - untrimmed -0.154 mV, decision 1
+        - leakage 0.0020 %
       * - fs, 125 C, 1.8 V
-        - fails its check: core 50.37 mV (72.16), VR - VBE -21.9 mV
-        - fails: no output crossing after a small input (untrimmed -3.29 mV)
-        - leakage 0.0065 %
+        - core 74.74 mV (72.16), VR - VBE 2.43 mV, PM 92.6 deg at both codes, GM 49.9 dB
+        - fails: decision 0, untrimmed -3.26 mV
+        - fails its range check: 2.96 times the base current, V_PTAT 1.51 V
       * - ff, 125 C, 1.9 V, high R and C
-        - core 69.18 mV, PM 96.3 deg, GM 49.9 dB
-        - untrimmed -0.385 mV, decision 1
-        - fails its range check: the largest code gives 2.8 times the base current, V_PTAT 1.65 V
+        - core 72.58 mV, PM 87.0 and 86.6 deg, GM 50.4 dB
+        - untrimmed -0.451 mV, decision 1
+        - fails its range check: 2.75 times the base current, V_PTAT 1.66 V
       * - ss, -40 C, 1.7 V, low R and C
-        - core 42.13 mV, PM 68.3 deg, GM 14.6 dB
-        - untrimmed -0.095 mV, decision 1
-        - leakage 0.0022 %
+        - core 42.15 mV, PM 81.4 and 78.6 deg, GM 49.9 dB
+        - untrimmed -0.080 mV, decision 1
+        - leakage 0.0020 %
 
-   At fs and 125 C the op-amp, with slow pfets and fast nfets, loses its gain and can't hold VR at VBE, and
-   at fs and -40 C it holds VR 3.3 mV off. At ff, 125 C and high resistors the largest DAC codes leave
-   saturation. Neither is fixed, and both are in the pending list. centred_residual stays within 0.53 LSB
-   and the DAC leakage within 0.0065 % at every crossing that ran.
+   At fs and 125 C the op-amp, with slow pfets and fast nfets, holds VR 2.4 mV off VBE and misses the
+   search decision, and at fs and -40 C the loop testbench's operating point has not settled. At 125 C with
+   sf, fs, or ff and high resistors, the largest DAC codes leave saturation, so the largest code's current
+   falls short of three times the base current that thdac checks for. The range figures were read by
+   printing the bench's variables before its check in a copy of each failing deck. None of these is fixed,
+   and each is in the pending list. centred_residual stays within 0.53 LSB and the DAC leakage within
+   0.0060 % at every crossing that ran.
 
 Trip noise at the comparator's threshold
    The noise bench needs the comparator op-amp in its linear range at its threshold, with the whole front

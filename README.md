@@ -159,7 +159,9 @@ netlists. The whole switch still simulates the schematics of both, because the e
 search decision in opamp_trim (9.37, 10.18 and 8.76 us at tt, ss_cold and ff_hot on the nominal sample
 against 8 us, extracted, from `signoff sim ... opamp_trim --samples 0` runs outside CI on a copy of the
 configuration with the op-amp's layout keys): each first-stage node still carries about 1.1 pF of wiring inside the input array (see the
-design notes, *Floorplan for the search decision*).
+design notes, *Floorplan for the search decision*). With the extracted op-amp and swap in the core loop
+after RDY, the loop's phase and gain margins are met at threshold codes 128 and 311 at tt and ss_cold and at
+codes 0 and 311 at ff_hot (see the design notes, *Core loop margin at cold codes*).
 
 ## Calibration logic
 
