@@ -23,7 +23,7 @@ polarity of their own output, one biasing the PTAT core while the other is searc
 
 ## Results
 
-Figures of the sign-off run that .ci/run made on a clean clone of commit a3e1df0 on 2026-12-25, with an
+Figures of the sign-off run that .ci/run made on a clean clone of commit d8fbe45 on 2026-12-25, with an
 empty HOME. The columns tt, ss_cold and ff_hot give the least and the greatest value that the benches printed
 at each corner, over every condition and sample. For the rows judged on 3 sigma over 16 mismatch samples they
 are the bounds of the mean plus or minus 3 sigma, as sign-off computed them. Worst, Where and Sign-off are
@@ -43,18 +43,18 @@ The logic and flow rows come from the RTL and from the routed standard-cell netl
 | residual_offset | at least -0.15, at most 0.15 mV | 0.02229 to 0.02661 | -0.05508 to -0.04799 | 0.006392 to 0.007508 | -0.055084 mV | ss_cold ramp_us=1 | met on the schematic |
 | residual_offset_mismatch | at least -0.15, at most 0.15 mV | -0.01468 to 0.07866 | -0.08454 to 0.09782 | -0.1343 to 0.07359 | -0.13429 mV | ff_hot sample 13 | met on the schematic |
 | rdy_time | at most 400 us | 240.6 to 264.1 | 245 to 264 | 235.5 to 264.1 | 264.12 us | ff_hot ramp_us=1 | met on the schematic |
-| supply_current | at most 20 uA | 18.68 to 18.68 |  |  | 18.682 uA | tt ramp_us=100 | met on the schematic |
-| core_start | at most 100 us | 0 to 9.056 | 0 to 11.97 | 0 to 8.233 | 11.966 us | ss_cold ramp_us=1 | met on the schematic |
-| loop_phase_margin | at least 60 deg | 61.36 | 67.14 | 79.48 | 61.361 deg | tt | met on the schematic |
-| loop_gain_margin | at least 10 dB | 50.2 | 23.9 | 50.15 | 23.902 dB | ss_cold | met on the schematic |
-| trip_125 | at least -2, at most 2 C | -0.7216 | -0.6314 | -1.232 | -1.2324 C | ff_hot | met on the schematic |
-| trip_m40 | at least -2.5, at most 2.5 C | 0.6474 to 1.021 | 0.5755 to 0.9438 | 0.6357 to 1.012 | 1.0209 C | tt | met on the schematic |
-| supply_shift | at least -0.3, at most 0.3 C | 0.0056 | 0.003 | 0.0128 | 0.0128 C | ff_hot | met on the schematic |
-| hysteresis_125 | at least 0.5, at most 2 C | 1.088 | 1.119 | 1.046 | 1.0462 C | ff_hot | met on the schematic |
+| supply_current | at most 20 uA | 18.68 |  |  | 18.682 uA | tt ramp_us=1 | met on the schematic |
+| core_start | at most 100 us | 0 to 8.991 | 0 to 11.96 | 0 to 8.397 | 11.965 us | ss_cold ramp_us=1 | met on the schematic |
+| loop_phase_margin | at least 60 deg | 84.52 to 89.26 | 91.79 to 93.15 | 79.97 to 80.46 | 79.972 deg | ff_hot | met on the schematic |
+| loop_gain_margin | at least 10 dB | 50.21 to 50.21 | 50.24 to 50.24 | 50.11 to 50.15 | 50.108 dB | ff_hot | met on the schematic |
+| trip_125 | at least -2, at most 2 C | -0.7215 | -0.631 | -1.232 | -1.2319 C | ff_hot | met on the schematic |
+| trip_m40 | at least -2.5, at most 2.5 C | 0.6474 to 1.021 | 0.5752 to 0.9439 | 0.6357 to 1.012 | 1.0208 C | tt | met on the schematic |
+| supply_shift | at least -0.3, at most 0.3 C | 0.0061 | 0.0051 | 0.0134 | 0.0134 C | ff_hot | met on the schematic |
+| hysteresis_125 | at least 0.5, at most 2 C | 1.088 | 1.119 | 1.047 | 1.0471 C | ff_hot | met on the schematic |
 | trip_error_model | at least -1.5, at most 1.5 C | -3.01 to 2.212 | -2.959 to 2.155 | -3.326 to 2.481 | -3.326 C | ff_hot | missed on the schematic |
 | trip_error_model_cold | at least -2, at most 2 C | -2.195 to 4.141 | -2.264 to 4.034 | -2.142 to 4.363 | 4.3631 C | ff_hot | missed on the schematic |
 | trip_error_stretch | at least -0.75, at most 0.75 C | -3.01 to 2.212 | -2.959 to 2.155 | -3.326 to 2.481 | -3.326 C | ff_hot | missed on the schematic (stretch) |
-| model_agreement | at least -0.5, at most 0.5 C | 0.0299 | 0.0461 | 0.2905 | 0.2905 C | ff_hot | met on the schematic |
+| model_agreement | at least -0.5, at most 0.5 C | 0.0299 | 0.0457 | 0.29 | 0.29 C | ff_hot | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | tt | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | tt | met |
 | flow_setup_slack | at least 0 ns | 4.104 |  |  | 4.104 ns | tt | met |
@@ -69,7 +69,7 @@ The logic and flow rows come from the RTL and from the routed standard-cell netl
 | dac_leakage | at least -0.02, at most 0.02 % | 0.001403 | 0.001783 | 0.00612 | 0.0061196 % | ff_hot | met on the schematic |
 | por_edges | at least 1, at most 1 | 1 | 1 | 1 | 1 | tt ramp_us=1 | met on the schematic |
 | centred_residual | at least -0.6, at most 0.6 LSB | -0.3902 to 0.4248 | -0.4054 to 0.462 | -0.3639 to 0.4103 | 0.462 LSB | ss_cold | met on the schematic |
-| core_shift | at most 0.1 % | 2.509e-05 to 2.628e-05 | 0.0001493 to 0.0001548 | 0.01775 | 0.017755 % | ff_hot ramp_us=1 | met on the schematic |
+| core_shift | at most 0.1 % | 2.717e-05 to 2.761e-05 | 0.0001426 to 0.0001464 | 0.01778 to 0.01778 | 0.01778 % | ff_hot ramp_us=100 | met on the schematic |
 | source_headroom | at least 100 mV | 203.2 | 106.4 | 216.3 | 106.39 mV | ss_cold | met on the schematic |
 
 The drawn op-amp and swap (`signoff/opamp.toml`): DRC with no violation, LVS matched, capacitance
@@ -80,20 +80,22 @@ the swap extracted (extracted layout):
 |---|---|---|---|---|---|---|---|
 | residual_offset | at least -0.15, at most 0.15 mV | 0.01743 | -0.06361 | -0.00258 | -0.063612 mV | ss_cold | met |
 
-The switch testbench also prints the settling after a code change (`code_settle_us`: 4.1, 8.2 and 8.9 us at
-tt, ss_cold and ff_hot) and the core's largest excursion after a code change (`code_kick_pct`: 23.3, 40.0
-and 6.8 %). The trip rows come from the trip bench, which finds each edge from the comparator input on its
+The switch testbench also prints the settling after a code change (`code_settle_us`: 6.9, 8.6 and 13.7 us at
+tt, ss_cold and ff_hot) and the core's largest excursion after a code change (`code_kick_pct`: 15.0, 21.2
+and 3.1 %). The trip rows come from the trip bench, which finds each edge from the comparator input on its
 own branch against the comparator op-amp's threshold read in the loop at the same temperature and supply
 (see the design notes, *Slow comparator in a transient trial*). The trip noise, an estimate from .noise, is
 given in the datasheet.
 
-The whole CI run took 20.3 minutes of wall time on 8 cores and 128.4 CPU-minutes (user 125.1, system 3.3),
+The whole CI run took 28.8 minutes of wall time on 8 cores and 180.6 CPU-minutes (user 176.9, system 3.8),
 against 45 minutes and 200 CPU-minutes. `doc/bench_times.py` gives each bench's time from the spans of its
-run logs and the trip trials' own CPU seconds: model 37.5 minutes, trip 35.2, switch 31.1, opamp_trim 18.9,
-flow 5.9, opamp_cal 4.7, loop 4.6, thdac 1.2, logic 0.6, the planted faults of the switch's configuration
-12.9 and the drawn cells' configuration 1.4. These spans add up to more than the measured CPU time, because
+run logs and the trip trials' own CPU seconds: model 49.5 minutes, trip 47.4, switch 34.9, opamp_trim 28.6,
+loop 10.1, opamp_cal 7.1, flow 6.5, thdac 2.0, logic 0.8, the planted faults of the switch's configuration
+14.2 and the drawn cells' configuration 1.9. These spans add up to more than the measured CPU time, because
 more runs than cores were active for most of the run, so each is an upper bound. The model bench's own count
-is 10.2, 9.6 and 10.3 CPU-minutes at tt, ss_cold and ff_hot, and the flow's 2.1.
+is 13.7, 13.3 and 13.6 CPU-minutes at tt, ss_cold and ff_hot, and the flow's 2.4. The model bench did the
+same work in the run of a3e1df0 and counted 10.2, 9.6 and 10.3 CPU-minutes there, so the machine was about a
+third slower in this run.
 
 ## Error model
 
@@ -118,7 +120,7 @@ The model bench writes two tables in its run folder for the datasheet:
 | `trip_error.csv` | code, table_c, and the 3 sigma bounds of the error before (before_low_c, before_high_c) and after calibration (after_low_c, after_high_c), from the rising edge at 0 C and above and from both edges below |
 | `parts.csv` | code, table_c, and the rising error after calibration of each of the first five parts (part_1_c to part_5_c) |
 
-Figures of the model bench in the sign-off run of a3e1df0 (see *Results*), from the model on the schematic's
+Figures of the model bench in the sign-off run of d8fbe45 (see *Results*), from the model on the schematic's
 blocks, except the transistor trip in the agreement. The 3 sigma
 terms give the 125 C code's error with the power-up at 27 C or at -40 C, and with the spread of the threshold
 path (DAC, mirrors, ladder and PNPs) or of the op-amps alone.
@@ -128,13 +130,13 @@ path (DAC, mirrors, ladder and PNPs) or of the op-amps alone.
 | trip_error_c (codes 0 to 125 C) | -3.01 to 2.21 C | -2.96 to 2.16 C | -3.33 to 2.48 C | trip_error_model, ±1.5 C, missed |
 | trip_error_cold_c (codes -40 to 0 C) | -2.19 to 4.14 C | -2.26 to 4.03 C | -2.14 to 4.36 C | trip_error_model_cold, ±2 C, missed |
 | trip_error_uncal_c (codes 0 to 125 C, before calibration) | -9.06 to 8.38 C | -8.96 to 8.36 C | -9.27 to 7.97 C | none |
-| agreement_125_c | 0.030 C | 0.046 C | 0.291 C | model_agreement, ±0.5 C, met |
+| agreement_125_c | 0.030 C | 0.046 C | 0.290 C | model_agreement, ±0.5 C, met |
 | code_step_c | 0.835 C | 0.835 C | 0.831 C | code_step, at most 1 C at tt, met |
 | 3 sigma at the 125 C code, power-up at 27 C | 2.07 C | 2.11 C | 2.06 C | |
 | 3 sigma at the 125 C code, power-up at -40 C | 3.31 C | 3.34 C | 3.28 C | |
 | 3 sigma at the 125 C code, threshold path alone | 1.53 C | 1.53 C | 1.61 C | |
 | 3 sigma at the 125 C code, op-amps alone | 1.61 C | 1.64 C | 1.66 C | |
-| bench CPU time, its own count | 10.2 min | 9.6 min | 10.3 min | |
+| bench CPU time, its own count | 13.7 min | 13.3 min | 13.6 min | |
 
 At the 125 C code the threshold path and the op-amps take about equal shares. The threshold path's part is a
 gain error of V_PTAT against Delta V_BE that the 27 C trim can't take out: the DAC currents times R_g move by
