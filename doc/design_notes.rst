@@ -661,8 +661,9 @@ Trials that start high
 
 Unsettled branch starts
    With V_PTAT decoupled, the first trial of the 1.7 V branch at ff_hot turned HOT over and back within its
-   60 us and ended with its input still moving by 3.37 mV over the last quarter. The branch started from
-   that state, and every trial near the edge then left HOT low, so no pair 0.01 C apart bracketed the edge
+   60 us and ended with its input still moving by 3.37 mV over the last quarter (trials.csv of the trip
+   bench in the clean-clone CI run of 8cc90cd, whose waveforms were not kept). The branch started from that
+   state, and every trial near the edge then left HOT low, so no pair 0.01 C apart bracketed the edge
    and the trip bench failed at ff_hot. A branch start that has not settled now runs once more from its own
    end state. ``signoff sim signoff/lysen_trip.toml trip --corner C`` then meets every trip row at tt,
    ss_cold and ff_hot with 43, 35 and 37 trials (schematic).

@@ -111,7 +111,7 @@ class Trial:
     toggled: bool
     reading: float
     state: dict = field(repr=False)
-    settled: bool = True
+    settled: bool
 
 
 class Trials:
@@ -150,15 +150,16 @@ class Trials:
         reading = [a - b for a, b in zip(plus, minus)]
         late = [value for moment, value in zip(moments, reading) if moment >= 0.75 * length]
         drift = max(late) - min(late)
+        settled = drift <= SETTLED_V
         toggled = any(level != hot[0] for level in hot[1:])
         # a trial that turns HOT over starts the other branch and is expected to move late
-        if drift > SETTLED_V and not toggled:
+        if not settled and not toggled:
             self.unsettled += 1
         self.record.write(f"{code},{pt},{vdd:g},{seat},{temperature:.4f},{length * 1e6:g},{int(hot[-1])},"
                           f"{int(toggled)},{reading[-1] * 1e3:.5f},{drift * 1e6:.2f},"
                           f"{time.process_time() - started:.1f}\n")
         self.record.flush()
-        return Trial(hot[-1], toggled, reading[-1], self.session.final_values(), drift <= SETTLED_V)
+        return Trial(hot[-1], toggled, reading[-1], self.session.final_values(), settled)
 
 
 def threshold(trials, state, code, pt, vdd, temperature):
